@@ -1,0 +1,40 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := igd_driver igd_core igd_bias igd_enable
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := function drive_hp drive_lp sparam quiescent peak
+PYTHON ?= python3
+
+.PHONY: all netlists tt test pytest signoff clean
+
+all: tt
+
+netlists: $(NETLISTS) build/sch/igloo_drive_sch.spice
+
+# xschem can exit 0 without writing a netlist where HOME has no .xschem, so the folder is made and the output checked
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# schematic copies under other names, so that no layout replaces them
+build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice
+	@mkdir -p build/sch
+	cat $(NETLISTS) spice/igloo_drive.spice | sed -E 's/\<(igd_driver|igd_core|igd_bias|igd_enable|igloo_drive)\>/\1_sch/g' > $@
+
+tt: netlists
+	@for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || exit 1; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+igloo-drive device stress at 6 dBm, disabled, enable edge, low and high power, mode and disable edges
+.param drive_dbm = 6
+.include spice/transformers.spice
+.include spice/igloo_drive.spice
+.include benches/supply.spice
+xdut rf_in rf_out en mode iref vdd 0 igloo_drive
+.include benches/source.spice
+ven en 0 pwl(0 0 60n 0 60.1n {vdd} 280n {vdd} 280.1n 0)
+vmode mode 0 pwl(0 0 150n 0 150.1n {vdd} 230n {vdd} 230.1n 0)
+
+.options interp
+.control
+save all
+tran 10p 320n 0 4p
+write peak.raw
+.endc
+.end

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and who were given only the
+requirements and the plan. Each finding below is a failing case that they worked through by hand from the
+kit's model cards. The fix is what the design now carries. The last column names the row or test that
+shows the case in every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss, 1.35 V, -40 C in high-power mode at 3 dBm, the cascode threshold nears 0.95 V. A 4000 um
+       cascode with 0.1 V left across the main pair then passes only 47 to 68 mA a side, and the output
+       falls to 12.5 to 13.8 dBm.
+     - blocks pout_hp, pae_hp, function
+     - Cascode 2 x 8000 um, main plus auxiliary 2 x 900 um, load near 40 ohm, cascode drain capacitance
+       kept under what T3 can absorb. The stack knee is measured at that corner (see the README).
+     - pout_hp and function at ss
+   * - DR-2
+     - At ff, 1.65 V and 6 dBm, a driver drain that idles at vdd swings to 2.07 V, 2.14 V with the supply
+       ring.
+     - blocks vpeak_1v8
+     - T2's centre tap is fed through a res_high_po drop with a MIM bypass, so the drains idle near 1.1 V.
+     - vpeak_1v8 in the high- and low-power states
+   * - DR-3
+     - Disabled with 6 dBm present, the driver carries no current, its drain sits at vdd and its gate
+       swings, so gate to drain exceeds 1.95 V for any swing above 0.3 V.
+     - blocks vpeak_1v8
+     - An nfet driven from en_b shorts the two driver gates while disabled.
+     - vpeak_1v8 in the disabled state
+   * - DR-4
+     - At the cap corners cap_mim_m3_1 moves by 11 %, a MIM-tuned tank by up to 6 %, and a stagger-tuned
+       pair that is 2 dB down at the band edges at tt falls 4 to 7 dB at one edge.
+     - blocks flat_hp, flat_lp
+     - Flat within 1 dB from 2.07 to 2.85 GHz at tt, loaded Q lowered by res_high_po shunts, least MIM in
+       each tank.
+     - flat_hp and flat_lp at ss and ff
+   * - DR-5
+     - At tt, 1.65 V, 85 C with no drive, replica drains near 0.5 V against amplifier drains near 0.75 to
+       1.65 V let DIBL lift the low-power idle current to 24.4 mA (40.3 mW).
+     - blocks pq_lp
+     - Budget of 17.5 mA at 1.5 V and at most 22 mA at 1.65 V and 85 C. The driver drop narrows the
+       driver's gap, mirror ratios are set at the worst point, and the quiescent bench prints each pair's
+       current.
+     - pq_lp at 1.65 V and 85 C, pq_lp_mismatch
+   * - DR-6
+     - The 1 nH bond wire and the decoupling ring near 0.5 GHz with a Q near 32, a short drive ramp kicks
+       them by 60 to 90 mV, and the measurement windows fall inside the ringing.
+     - degrades the vpeak_1v8 margin, misleads drive figures
+     - A series-RC snubber on the decoupling for a Q near 1, a 20 ns drive ramp, and windows that open at
+       least 30 ns after it.
+     - peak bench over the whole transient, drive benches
+   * - DR-7
+     - Centre-tapped windings built from two halves of Q 12 each have a whole-winding Q of 12(1 + k_h), and
+       T2's coupling can reach 0.93, so gain and flatness could pass on a better transformer than the
+       specification's.
+     - no bench could see it
+     - Whole-winding k = 0.7 and Q = 12 define each transformer, and the halves are derived from them.
+     - tests/test_transformers.py
+   * - DR-8
+     - With no drive, the two-port K and v(rf_out) see no common mode, and the neutralisation MIMs add
+       common-mode feedback against an inductive centre tap.
+     - no bench could see an oscillation
+     - The quiet row reads the idle swing of rf_out and of the common-mode sum of every stage in both modes
+       after the enable edge, and each centre tap reaches its bypass through a damping resistor.
+     - quiet at every corner
+
+A second reading of the plan added two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - At ff, 1.65 V with 6 dBm already applied, the amplifier is enabled. The gate short opens while
+       vb_drv is still low and the driver drains still sit at vdd, so the gate swing adds to a full-supply
+       drain and the gate-drain voltage passes 1.95 V. The peak bench saw only steady states.
+     - blocks vpeak_1v8
+     - The gate short closes at once on disable and opens only after a delay longer than the bias and
+       drain settling. The peak bench now runs one transient through the disabled state, the enable edge,
+       both modes, both mode edges and the disable edge, all at 6 dBm.
+     - vpeak_1v8
+   * - DR-10
+     - Driven in high-power mode the stage draws several times its idle current, so loops through the
+       centre taps, the supply and the cascode gate have more gain than the idle checks see. An oscillation
+       at half the drive frequency, or a supply mode near 0.5 GHz, fits a whole number of periods into the
+       power and settling windows and leaves every figure unchanged.
+     - an oscillation could pass every row
+     - The drive and function benches print the largest spectral line of rf_out, and of the common-mode
+       sums that quiet reads, that is no harmonic of the drive.
+     - spur_hp, spur_lp, spur_cm_hp, spur_cm_lp, spur_function

@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that the design
+now carries. Figures name the run that showed them. All are schematic simulations at tt, 1.5 V, 27 C
+unless stated.
+
+Bias too slow to follow the enable edge
+---------------------------------------
+
+The first core fed ct_main from a 100 uA replica through 2 kohm into a 10.8 pF bypass, and the
+auxiliary gates from a 4 uA replica through 5 kohm and two 3.6 pF coupling MIMs. The drive bench
+(``signoff sim signoff/igloo_drive.toml drive_hp --corner tt``) still saw the main gates rising at
+50 ns. The cause is slewing, not the RC: 100 uA charges 10.8 pF by 0.55 V in about 60 ns, and 4 uA
+charges 7.2 pF by 0.6 V in about 1 us. The fix raises ib_main to 200 uA and ib_aux to 40 uA with
+replicas scaled to the same current density, cuts the centre-tap bypass to 3.6 pF and the coupling
+MIMs to 1.8 pF, and lowers the feeds to 0.5 kohm and 2 kohm.
+
+Cascode gate dip at enable
+--------------------------
+
+The function bench at tt gave settle_db = 0.22 dB against the 0.1 dB limit. The cascode sources fall
+by about 0.85 V when the main pair turns on, and the gate-source capacitance of 2 x 8000 um (about
+18 pF a side) couples that step onto the cascode gate, which recovered through a 2 kohm feed into
+56 pF with a time constant near 110 ns. The feed is now 150 ohm, so the gate recovers in about 10 ns.
+settle_db fell to 6e-5 dB.
+
+Interstage tuned against a stand-in load
+----------------------------------------
+
+T2 was first tuned with a stand-in for the power stage of 0.83 pF and 4.7 kohm a side. The real
+gates present 1.21 pF and 711 ohm a side in high-power mode, so the joined circuit peaked near
+2.2 GHz with 5.2 dB of spread from 2.2 to 2.7 GHz (sparam bench, tt). Stage-by-stage .ac showed T3
+and T1 resonating low and T2's secondary high. T2 went from 12 nH and 7.9 nH to 7.3 nH and 5.9 nH,
+T1's windings, the drain shunt and the gate tuning were re-set by a bounded Nelder-Mead search of
+150 runs of the sparam bench, and the tuning MIM across the cascode drains was removed. The spread is
+now 1.95 dB with 20.5 dB of gain.
+
+Driver drain out of headroom
+----------------------------
+
+With the 89 ohm drain drop the driver's class AB current rose to about 8 mA at 3 dBm and pulled its
+drains down to 0.79 V, so the driver clipped and the output was 12.7 dBm (drive_hp, tt). The drop is
+now 59 ohm and T2 steps the drain swing up to the power-stage gates, which gave 16.3 dBm.
+
+Gate short released too late
+----------------------------
+
+The first gate-short release used 400 kohm with 1.8 pF (730 ns), so the short would still be closed
+inside every drive window. It is now 17 kohm with 1.8 pF (31 ns), which opens the short near 40 ns,
+about twice the time that vb_drv takes to settle with its 2 kohm feed.
+
+Gate short across both gates
+----------------------------
+
+A single nfet between gp and gn saw 2.17 V across its drain and source at ff, 1.65 V and 6 dBm,
+because an open switch carries the whole differential swing. Each gate is now shorted to the
+bypassed centre tap by its own nfet, which then sees one side's swing (1.12 V in the driver's own
+run at that corner).

@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+
+F0 = 2.4e9
+LOAD_OHM = 50.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def uniform(time, value, start, stop, points):
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run (0 to {time[-1]:g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def spectrum(time, value, start, cycles, f0=F0, per_cycle=64):
+    """Complex peak amplitude of each harmonic of f0 / cycles over a whole-cycle window."""
+    points = cycles * per_cycle
+    _, samples = uniform(time, value, start, start + cycles / f0, points)
+    lines = np.fft.rfft(samples) / points
+    lines[1:] *= 2
+    return lines
+
+
+def fundamental(time, value, start, cycles, f0=F0):
+    return spectrum(time, value, start, cycles, f0)[cycles]
+
+
+def window_mean(time, value, start, stop):
+    _, samples = uniform(time, value, start, stop, 4096)
+    return float(np.mean(samples))
+
+
+def dbm(peak_volts, load_ohm=LOAD_OHM):
+    power = abs(peak_volts) ** 2 / (2 * load_ohm)
+    if power <= 0:
+        raise MeasureError("no power")
+    return 10 * math.log10(power / 1e-3)
+
+
+def watts(power_dbm):
+    return 1e-3 * 10 ** (power_dbm / 10)
+
+
+def available_dbm(source_emf_peak, source_ohm=LOAD_OHM):
+    return dbm(source_emf_peak / 2, source_ohm)
+
+
+def pae_pct(*, output_w, input_w, supply_w):
+    if supply_w <= 0:
+        raise MeasureError("supply power must be positive")
+    return 100 * (output_w - input_w) / supply_w
+
+
+def spur_db(lines, cycles):
+    """Largest line that is no harmonic of the drive, in dB below the fundamental."""
+    magnitude = np.abs(lines)
+    others = [k for k in range(1, len(magnitude)) if k % cycles]
+    worst = max(magnitude[k] for k in others)
+    return 20 * math.log10(max(worst, 1e-12) / magnitude[cycles])
+
+
+def detrended_peak_to_peak(time, value):
+    scale = time - time.mean()
+    trend = np.polyval(np.polyfit(scale, value, 2), scale)
+    residual = value - trend
+    return float(residual.max() - residual.min())
+
+
+def dbv(volts, floor=1e-9):
+    return 20 * math.log10(max(volts, floor))
+
+
+def worst(values, better):
+    """Key of the worst value; better is 'higher' or 'lower'."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    if better not in ("higher", "lower"):
+        raise MeasureError(f"better must be 'higher' or 'lower', not {better!r}")
+    pick = min if better == "higher" else max
+    return pick(values, key=lambda key: values[key])

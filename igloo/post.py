@@ -1,0 +1,204 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from igloo import measure, netlist
+from igloo.raw import RawError, vectors
+
+WINDOW_CYCLES = 20
+RAMP_END = 20e-9
+RAMP_GAP = 30e-9
+SETTLE_CYCLES = 10
+SETTLE_GAP = 100e-9
+FLOOR_V = 1e-9
+COMMON_MODE = {
+    "driver_gates": ("xdut.gp_drv", "xdut.gn_drv"),
+    "driver_drains": ("xdut.dp", "xdut.dn"),
+    "main_gates": ("xdut.gp", "xdut.gn"),
+    "cascode_drains": ("xdut.outp", "xdut.outn"),
+}
+CASCODE_GATE = "xdut.xcore.cascode_gate"
+
+
+def voltage(data, node):
+    for name in (f"v({node})", node):
+        if name in data:
+            return data[name]
+    raise measure.MeasureError(f"the raw file has no voltage of {node}")
+
+
+def current(data, source):
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in data:
+            return data[name]
+    raise measure.MeasureError(f"the raw file has no current of {source}")
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def drive_figures(data, start):
+    time = data["time"]
+    if start < RAMP_END + RAMP_GAP:
+        raise measure.MeasureError(f"the window opens at {start:g} s, less than 30 ns after the drive ramp")
+    output = measure.fundamental(time, voltage(data, "rf_out"), start, WINDOW_CYCLES)
+    source = measure.fundamental(time, voltage(data, "emf"), start, WINDOW_CYCLES)
+    stop = start + WINDOW_CYCLES / measure.F0
+    supply_w = -measure.window_mean(time, current(data, "vsup") * voltage(data, "vsupply"), start, stop)
+    output_dbm = measure.dbm(output)
+    pae = measure.pae_pct(output_w=measure.watts(output_dbm),
+                          input_w=measure.watts(measure.available_dbm(source)),
+                          supply_w=supply_w)
+    return output_dbm, pae, supply_w
+
+
+def spurs(data, start):
+    time = data["time"]
+    lines = measure.spectrum(time, voltage(data, "rf_out"), start, WINDOW_CYCLES)
+    worst_cm = FLOOR_V
+    for first, second in COMMON_MODE.values():
+        common = voltage(data, first) + voltage(data, second)
+        cm_lines = measure.spectrum(time, common, start, WINDOW_CYCLES)
+        others = [k for k in range(1, len(cm_lines)) if k % WINDOW_CYCLES]
+        worst_cm = max(worst_cm, float(np.abs(cm_lines[others]).max()))
+    return measure.spur_db(lines, WINDOW_CYCLES), measure.dbv(worst_cm)
+
+
+def stack_knee(data, start):
+    """Drain current peak of either side, and the voltages across the stack at that instant."""
+    late = data["time"] >= start
+    best = None
+    for side in ("p", "n"):
+        drain = current(data, f"v.xdut.vsense_{side}")[late]
+        index = int(np.argmax(drain))
+        if best is None or drain[index] > best[0]:
+            source = voltage(data, f"xdut.xcore.source_{side}")[late][index]
+            output = voltage(data, f"xdut.out{side}")[late][index]
+            gate = voltage(data, CASCODE_GATE)[late][index]
+            best = (drain[index], source, output - source, gate - source)
+    return best
+
+
+def drive(folder):
+    data = vectors(folder / "drive.raw")
+    start = data["time"][-1] - WINDOW_CYCLES / measure.F0
+    output_dbm, pae, supply_w = drive_figures(data, start)
+    spur_dbc, spur_cm_dbv = spurs(data, start)
+    peak_a, main_v, cascode_v, cascode_gate_v = stack_knee(data, start)
+    emit("pout_dbm", output_dbm)
+    emit("pae_pct", pae)
+    emit("psupply_mw", 1e3 * supply_w)
+    emit("spur_dbc", spur_dbc)
+    emit("spur_cm_dbv", spur_cm_dbv)
+    emit("ipeak_ma", 1e3 * peak_a)
+    emit("vds_main_v", main_v)
+    emit("vds_cascode_v", cascode_v)
+    emit("vgs_cascode_v", cascode_gate_v)
+
+
+def function(folder):
+    data = vectors(folder / "function.raw")
+    time = data["time"]
+    late = time[-1] - SETTLE_CYCLES / measure.F0
+    early = late - SETTLE_GAP
+    output_dbm, _, _ = drive_figures(data, time[-1] - WINDOW_CYCLES / measure.F0)
+    late_dbm = measure.dbm(measure.fundamental(time, voltage(data, "rf_out"), late, SETTLE_CYCLES))
+    early_dbm = measure.dbm(measure.fundamental(time, voltage(data, "rf_out"), early, SETTLE_CYCLES))
+    spur_dbc, spur_cm_dbv = spurs(data, time[-1] - WINDOW_CYCLES / measure.F0)
+    emit("pout_dbm", output_dbm)
+    emit("settle_db", abs(late_dbm - early_dbm))
+    emit("spur_dbc", spur_dbc)
+    emit("spur_cm_dbv", spur_cm_dbv)
+
+
+def stability(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, abs(delta)
+
+
+def sparam(folder):
+    for mode in ("hp", "lp"):
+        data = vectors(folder / f"sparam_{mode}.raw")
+        frequency = data["frequency"].real
+        s21 = data["s_2_1"]
+        k, delta = stability(data["s_1_1"], data["s_1_2"], s21, data["s_2_2"])
+        gain = 20 * np.log10(np.abs(s21))
+        band = (frequency >= 2.2e9 - 1) & (frequency <= 2.7e9 + 1)
+        if band.sum() < 5:
+            raise measure.MeasureError("fewer than 5 points from 2.2 to 2.7 GHz")
+        emit(f"gain_{mode}_db", float(np.interp(measure.F0, frequency, gain)))
+        emit(f"flat_{mode}_db", float(gain[band].max() - gain[band].min()))
+        emit(f"kmin_{mode}", float(k.min()))
+        emit(f"dmax_{mode}", float(delta.max()))
+
+
+def peak(folder):
+    found = netlist.devices(folder / "run.sp")
+    if not found:
+        raise measure.MeasureError("no kit transistor in the deck")
+    data = vectors(folder / "peak.raw")
+    for kind in ("1v8", "5v0"):
+        worst_value, worst_name = -1.0, ""
+        for _, name, nets in (device for device in found if device[0] == kind):
+            waves = [np.zeros_like(data["time"]) if net in ("0", "gnd") else voltage(data, net) for net in nets]
+            for first in range(len(waves)):
+                for second in range(first + 1, len(waves)):
+                    value = float(np.abs(waves[first] - waves[second]).max())
+                    if value > worst_value:
+                        worst_value, worst_name = value, f"{name} {nets[first]} {nets[second]}"
+        if worst_value < 0:
+            raise measure.MeasureError(f"no {kind} device in the deck")
+        print(f"worst {kind} pair: {worst_name}")
+        emit(f"vmax_{kind}", worst_value)
+
+
+def quiescent(folder):
+    idle = []
+    for mode in ("lp", "hp"):
+        data = vectors(folder / f"quiescent_{mode}.raw")
+        time = data["time"]
+        stop = time[-1]
+        start = stop - 20e-9
+        supply_current = -measure.window_mean(time, current(data, "vsup"), start, stop)
+        supply_volts = measure.window_mean(time, voltage(data, "vsupply"), start, stop)
+        main_p = measure.window_mean(time, current(data, "v.xdut.vsense_p"), start, stop)
+        main_n = measure.window_mean(time, current(data, "v.xdut.vsense_n"), start, stop)
+        driver = measure.window_mean(time, current(data, "v.xdut.vsense_drv"), start, stop)
+        late = time >= stop - 50e-9
+        nodes = [voltage(data, "rf_out"), voltage(data, CASCODE_GATE)]
+        nodes += [voltage(data, a) + voltage(data, b) for a, b in COMMON_MODE.values()]
+        idle.append(max(measure.detrended_peak_to_peak(time[late], node[late]) for node in nodes))
+        emit(f"i_main_{mode}_ma", 1e3 * (main_p + main_n))
+        emit(f"i_driver_{mode}_ma", 1e3 * driver)
+        if mode == "lp":
+            emit("pq_mw", 1e3 * supply_current * supply_volts)
+            emit("iq_ma", 1e3 * supply_current)
+            emit("imbalance_pct", 100 * (main_p - main_n) / (0.5 * (main_p + main_n)))
+    emit("idle_dbv", measure.dbv(max(idle), FLOOR_V))
+
+
+BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m igloo.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](Path(arguments.folder))
+    except (RawError, measure.MeasureError, netlist.NetlistError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+import re
+
+import numpy as np
+import pytest
+
+from igloo.raw import vectors
+from tests.conftest import ROOT
+
+PORTS = {
+    "igd_xfmr_se_ct": "p1 n1 p2 ct2 n2",
+    "igd_xfmr_ct_ct": "p1 ct1 n1 p2 ct2 n2",
+    "igd_xfmr_ct_se": "p1 ct1 n1 p2 n2",
+}
+
+
+def instances():
+    text = (ROOT / "spice" / "igloo_drive.spice").read_text()
+    found = re.findall(r"^(xt\d)\s.*?\s(igd_xfmr_\w+)\s+l1=(\S+)\s+l2=(\S+)", text, re.MULTILINE)
+    assert {name for name, *_ in found} == {"xt1", "xt2", "xt3"}
+    return found
+
+
+@pytest.mark.parametrize("name, model, first, second", instances())
+def test_end_to_end_coupling_and_q(ngspice, name, model, first, second):
+    nodes = PORTS[model]
+    leaks = "\n".join(f"r{node} {node} 0 1e12" for node in nodes.split())
+    deck = f"""{name} end to end at 2.4 GHz
+.include {ROOT / 'spice' / 'transformers.spice'}
+.param drive1 = 1
+x1 {nodes} {model} l1={first} l2={second}
+{leaks}
+i1 n1 p1 dc 0 ac {{drive1}}
+i2 n2 p2 dc 0 ac {{1 - drive1}}
+.control
+ac lin 1 2.4g 2.4g
+write first.raw
+alterparam drive1 = 0
+reset
+ac lin 1 2.4g 2.4g
+write second.raw
+.endc
+.end
+"""
+    folder = ngspice(deck)
+    one = vectors(folder / "first.raw")
+    two = vectors(folder / "second.raw")
+    z11 = (one["v(p1)"] - one["v(n1)"])[0]
+    z21 = (one["v(p2)"] - one["v(n2)"])[0]
+    z22 = (two["v(p2)"] - two["v(n2)"])[0]
+    coupling = abs(z21.imag) / np.sqrt(z11.imag * z22.imag)
+    assert coupling == pytest.approx(0.7, abs=0.002)
+    assert z11.imag / z11.real == pytest.approx(12, abs=0.02)
+    assert z22.imag / z22.real == pytest.approx(12, abs=0.02)
+    assert z11.imag / (2 * np.pi * 2.4e9) == pytest.approx(float(first.rstrip("n")) * 1e-9, rel=1e-3)

@@ -1,0 +1,186 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} 0 40 0 0 {name=p2 lab=ib_drv}
+C {devices/opin.sym} 0 80 0 0 {name=p3 lab=ib_main}
+C {devices/opin.sym} 0 120 0 0 {name=p4 lab=ib_aux}
+C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=en_b}
+C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=aux_off}
+C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vss}
+T {reference input} 160 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M1 L=1 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l1 lab=iref}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l2 lab=iref}
+C {devices/lab_pin.sym} 220 730 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l4 lab=vss}
+T {8 x 1 um, 20 uA near 0.1 V overdrive} 240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M2 L=1 W=8 nf=2 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l5 lab=pmos_gate}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l6 lab=iref}
+C {devices/lab_pin.sym} 520 730 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 520 700 0 0 {name=l8 lab=vss}
+T {4 x M1, 80 uA into the pfet diode} 540 740 0 0 0.2 0.2 {}
+T {80 uA rather than 20 so the mirror gate, which carries 250 units, recovers quickly when the output switches close} 540 770 0 0 0.2 0.2 {}
+T {pfet mirror, 8 x 0.5 um and 4 uA a unit} 460 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M3 L=0.5 W=8 nf=2 mult=20
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l10 lab=pmos_gate}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l11 lab=diode_drain}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l12 lab=vdd}
+T {20 units, 80 uA} 540 30 0 0 0.2 0.2 {}
+T {L is 0.5 um because this kit's pfet threshold climbs with length,
+and M2 must stay saturated under this diode at 1.35 V and -40 C} 540 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M4 L=0.5 W=8 nf=2 mult=50
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l14 lab=pmos_gate}
+C {devices/lab_pin.sym} 820 130 0 0 {name=l15 lab=mirror_drv}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l16 lab=vdd}
+T {50 units, ib_drv 200 uA} 840 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M5 L=0.5 W=8 nf=2 mult=100
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 70 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l18 lab=pmos_gate}
+C {devices/lab_pin.sym} 1120 130 0 0 {name=l19 lab=mirror_main}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l20 lab=vdd}
+T {100 units, ib_main 400 uA} 1140 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M6 L=0.5 W=8 nf=2 mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 70 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l22 lab=pmos_gate}
+C {devices/lab_pin.sym} 1420 130 0 0 {name=l23 lab=mirror_aux}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=l24 lab=vdd}
+T {10 units, ib_aux 40 uA} 1440 30 0 0 0.2 0.2 {}
+T {drain switches, 2 x 0.25 um a unit} 460 220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=M7 L=0.25 W=2 nf=1 mult=20
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 270 0 0 {name=l25 lab=diode_drain}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 520 330 0 0 {name=l27 lab=pmos_gate}
+C {devices/lab_pin.sym} 520 300 0 0 {name=l28 lab=vdd}
+T {always on, 20 units; M3 takes its gate below it,
+so the diode sees the same drain voltage as the outputs behind their switches} 540 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M8 L=0.25 W=2 nf=1 mult=50
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l29 lab=mirror_drv}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l30 lab=en_b}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l31 lab=ib_drv}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l32 lab=vdd}
+T {50 units, mult follows M4; 0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M9 L=0.25 W=2 nf=1 mult=100
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 270 0 0 {name=l33 lab=mirror_main}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l34 lab=en_b}
+C {devices/lab_pin.sym} 1120 330 0 0 {name=l35 lab=ib_main}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=l36 lab=vdd}
+T {100 units, mult follows M5} 1140 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M10 L=0.25 W=8 nf=2 mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 270 0 0 {name=l37 lab=mirror_aux}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l38 lab=en_b}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l39 lab=aux_series}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l40 lab=vdd}
+T {4 units wide, so the stack drops little more than M11 alone} 1440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=M11 L=0.25 W=2 nf=1 mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l41 lab=aux_series}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l42 lab=aux_off}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l43 lab=ib_aux}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l44 lab=vdd}
+T {10 units, stops ib_aux alone} 1440 540 0 0 0.2 0.2 {}
