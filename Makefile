@@ -23,7 +23,7 @@ build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice
 	cat $(NETLISTS) spice/igloo_drive.spice | sed -E 's/\<(igd_driver|igd_core|igd_bias|igd_enable|igloo_drive)\>/\1_sch/g' > $@
 
 tt: netlists
-	@for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || status=1; done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -57,3 +57,14 @@ A single nfet between gp and gn saw 2.17 V across its drain and source at ff, 1.
 because an open switch carries the whole differential swing. Each gate is now shorted to the
 bypassed centre tap by its own nfet, which then sees one side's swing (1.12 V in the driver's own
 run at that corner).
+
+Bias still settling inside the drive window at ss
+-------------------------------------------------
+
+The first whole run of ``signoff run signoff/igloo_drive.toml`` missed spur_cm_lp at ss, 1.35 V,
+-40 C with -38.5 dBV. The largest line sat in the lowest bins, and the sum of the main-gate voltages
+was still rising by 40 mV a side over the last 10 ns of the window. At that corner ib_main charged the
+centre-tap bypass and the gate capacitance of both pairs, about 8 pF by 0.8 V, in about 35 ns. ib_drv
+and ib_main were doubled again, to 200 uA and 400 uA, with the replicas widened to keep the current
+density, and the diode branch of the pfet mirror went to 80 uA so that its gate, which now carries
+250 units, recovers quickly. The same row then read -47.6 dBV in the drive_lp run at that corner.

@@ -35,19 +35,19 @@ def window_mean(time, value, start, stop):
     return float(np.mean(samples))
 
 
+def power_w(peak_volts, load_ohm=LOAD_OHM):
+    return abs(peak_volts) ** 2 / (2 * load_ohm)
+
+
 def dbm(peak_volts, load_ohm=LOAD_OHM):
-    power = abs(peak_volts) ** 2 / (2 * load_ohm)
+    power = power_w(peak_volts, load_ohm)
     if power <= 0:
         raise MeasureError("no power")
     return 10 * math.log10(power / 1e-3)
 
 
-def watts(power_dbm):
-    return 1e-3 * 10 ** (power_dbm / 10)
-
-
-def available_dbm(source_emf_peak, source_ohm=LOAD_OHM):
-    return dbm(source_emf_peak / 2, source_ohm)
+def available_w(source_emf_peak, source_ohm=LOAD_OHM):
+    return power_w(source_emf_peak / 2, source_ohm)
 
 
 def pae_pct(*, output_w, input_w, supply_w):
@@ -56,12 +56,15 @@ def pae_pct(*, output_w, input_w, supply_w):
     return 100 * (output_w - input_w) / supply_w
 
 
+def largest_spur(lines, cycles):
+    """Largest line that is no harmonic of the drive, DC aside."""
+    magnitude = np.abs(lines)
+    return float(max(magnitude[k] for k in range(1, len(magnitude)) if k % cycles))
+
+
 def spur_db(lines, cycles):
     """Largest line that is no harmonic of the drive, in dB below the fundamental."""
-    magnitude = np.abs(lines)
-    others = [k for k in range(1, len(magnitude)) if k % cycles]
-    worst = max(magnitude[k] for k in others)
-    return 20 * math.log10(max(worst, 1e-12) / magnitude[cycles])
+    return 20 * math.log10(max(largest_spur(lines, cycles), 1e-12) / abs(lines[cycles]))
 
 
 def detrended_peak_to_peak(time, value):

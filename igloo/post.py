@@ -51,11 +51,10 @@ def drive_figures(data, start):
     source = measure.fundamental(time, voltage(data, "emf"), start, WINDOW_CYCLES)
     stop = start + WINDOW_CYCLES / measure.F0
     supply_w = -measure.window_mean(time, current(data, "vsup") * voltage(data, "vsupply"), start, stop)
-    output_dbm = measure.dbm(output)
-    pae = measure.pae_pct(output_w=measure.watts(output_dbm),
-                          input_w=measure.watts(measure.available_dbm(source)),
+    pae = measure.pae_pct(output_w=measure.power_w(output),
+                          input_w=measure.available_w(source),
                           supply_w=supply_w)
-    return output_dbm, pae, supply_w
+    return measure.dbm(output), pae, supply_w
 
 
 def spurs(data, start):
@@ -65,8 +64,7 @@ def spurs(data, start):
     for first, second in COMMON_MODE.values():
         common = voltage(data, first) + voltage(data, second)
         cm_lines = measure.spectrum(time, common, start, WINDOW_CYCLES)
-        others = [k for k in range(1, len(cm_lines)) if k % WINDOW_CYCLES]
-        worst_cm = max(worst_cm, float(np.abs(cm_lines[others]).max()))
+        worst_cm = max(worst_cm, measure.largest_spur(cm_lines, WINDOW_CYCLES))
     return measure.spur_db(lines, WINDOW_CYCLES), measure.dbv(worst_cm)
 
 

@@ -32,7 +32,7 @@ def values(path):
 
 
 def number(value):
-    return f"{value:.3f}" if abs(value) < 100 else f"{value:.4g}"
+    return f"{value:.3f}" if 0.1 <= abs(value) < 100 else f"{value:.4g}"
 
 
 def table(config, values_csv, corner):

@@ -20,7 +20,8 @@ def test_sine_into_50_ohm_gives_exact_dbm():
 
 
 def test_available_power_of_source_emf():
-    assert measure.available_dbm(2 * math.sqrt(2 * 50 * measure.watts(3.0))) == pytest.approx(3.0, abs=1e-9)
+    assert measure.available_w(2 * math.sqrt(2 * 50 * 2e-3)) == pytest.approx(2e-3, rel=1e-12)
+    assert measure.available_w(2 * math.sqrt(2 * 50 * 2e-3), 25) == pytest.approx(4e-3, rel=1e-12)
 
 
 def test_window_outside_run_fails():

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=outp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=cascode_gate}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=source_p}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
-T {1600 x 5 um, 92 mA a side at ss, 1.35 V, -40 C with its gate at vdd} 340 -100 0 0 0.2 0.2 {}
+T {1600 x 5 um, carries the 100 mA peak a side at ss, 1.35 V, -40 C with its gate at vdd} 340 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mcascode_n L=0.5 W=8000 nf=1600 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

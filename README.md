@@ -2,12 +2,12 @@
 
 IGLOO-DRIVE is a 2.4 GHz dual-mode differential power-amplifier driver for a low-power radio
 transceiver on SKY130. A single-ended 50 ohm input is split by a lumped balun onto a common-source
-driver pair. An interstage transformer drives the dual-mode power stage, in which a main pair biased in
-class AB and an auxiliary pair biased in class C share one thick-oxide common-gate cascode pair. The
-output transformer combines the two halves into a 50 ohm load. In high-power mode both pairs conduct,
-and in low-power mode the auxiliary bias is pulled to ground so that only the main pair draws current.
-The dual-mode stage follows chapter 4 of Design and Implementation of 60 GHz CMOS Power Amplifiers,
-moved to 2.4 GHz and to a 1.5 V supply.
+driver pair. An interstage transformer drives the dual-mode power stage, in which a main pair biased
+in class AB and an auxiliary pair biased in class C share one thick-oxide common-gate cascode pair.
+The output transformer combines the two halves into a 50 ohm load. In high-power mode both pairs
+conduct, and in low-power mode the auxiliary bias is pulled to ground so that only the main pair
+draws current. The dual-mode stage follows chapter 4 of Design and Implementation of 60 GHz CMOS
+Power Amplifiers, moved to 2.4 GHz and to a 1.5 V supply.
 
 ```
 rf_in - pad - T1 balun -+- driver pair -- T2 --+- main pair (AB) ---+- cascode pair -- T3 - pad - rf_out
@@ -38,8 +38,8 @@ en, mode - igd_enable - en_b, aux_off - pull-downs on vb_drv, vb_main, vb_aux
 | vss | ground | |
 
 Every transformer has coupling 0.7 and Q 12 per whole winding at 2.4 GHz. A centre-tapped winding is
-two halves whose values are derived from the whole winding, and tests/test_transformers.py checks the
-end-to-end figures in .ac.
+two halves whose values are derived from the whole winding, and tests/test_transformers.py checks
+the end-to-end figures in .ac.
 
 | Transformer | Primary | Secondary |
 |---|---|---|
@@ -50,17 +50,18 @@ end-to-end figures in .ac.
 ## Results
 
 Every figure below is from one run of `signoff run signoff/igloo_drive.toml` on the schematic
-netlists of the four cells, with junction areas and estimated wire loads, and no layout. Each binding
-row is swept at each corner over 1.35 and 1.65 V and over -40 and 85 C. The table was printed by
-`python3 -m igloo.report` from that run's values. The worst value at the typical corner is shown beside
-the worst over every corner. Rows marked configured ran on renamed schematic copies of every cell.
+netlists of the four cells, with junction areas and estimated wire loads, and no layout. Each
+binding row is swept at each corner over 1.35 and 1.65 V and over -40 and 85 C. The table was
+printed by `python3 -m igloo.report` from that run's values. The worst value at the typical corner
+is shown beside the worst over every corner. The rows ending in _sch ran on renamed schematic copies
+of every cell, so that no layout can replace them.
 
 | Row | Limit | Worst at tt | Where | Worst over all | Where | Netlist |
 |---|---|---|---|---|---|---|
-| pout_hp | at least 14 dBm | 13.997 | tt temp=85 vdd=1.35 | 12.825 | ss temp=85 vdd=1.35 | schematic |
-| pae_hp | at least 22 % | 23.195 | tt temp=85 vdd=1.35 | 18.640 | ss temp=85 vdd=1.35 | schematic |
-| pout_lp | at least 8 dBm | 11.634 | tt temp=85 vdd=1.35 | 9.851 | ss temp=85 vdd=1.35 | schematic |
-| pae_lp | at least 12 % | 18.556 | tt temp=85 vdd=1.35 | 13.796 | ss temp=85 vdd=1.35 | schematic |
+| pout_hp | at least 14 dBm | 14.010 | tt temp=85 vdd=1.35 | 12.838 | ss temp=85 vdd=1.35 | schematic |
+| pae_hp | at least 22 % | 23.230 | tt temp=85 vdd=1.35 | 18.671 | ss temp=85 vdd=1.35 | schematic |
+| pout_lp | at least 8 dBm | 11.635 | tt temp=85 vdd=1.35 | 9.849 | ss temp=85 vdd=1.35 | schematic |
+| pae_lp | at least 12 % | 18.557 | tt temp=85 vdd=1.35 | 13.791 | ss temp=85 vdd=1.35 | schematic |
 | gain_hp | at least 14 dB | 17.566 | tt temp=85 vdd=1.35 | 17.096 | ss temp=85 vdd=1.35 | schematic |
 | gain_lp | at least 14 dB | 16.623 | tt temp=85 vdd=1.35 | 16.042 | ss temp=85 vdd=1.35 | schematic |
 | flat_hp | at most 3 dB | 2.013 | tt temp=85 vdd=1.65 | 2.562 | ff temp=85 vdd=1.35 | schematic |
@@ -74,46 +75,49 @@ the worst over every corner. Rows marked configured ran on renamed schematic cop
 | delta_hp_sch | at most 1 | 0.952 | tt temp=-40 vdd=1.65 | 0.954 | ss temp=-40 vdd=1.65 | configured |
 | delta_lp_sch | at most 1 | 0.952 | tt temp=-40 vdd=1.65 | 0.954 | ss temp=-40 vdd=1.65 | configured |
 | vpeak_1v8 | at most 1.95 V | 2.428 | tt temp=-40 vdd=1.65 | 2.545 | ff temp=-40 vdd=1.65 | schematic |
-| vpeak_5v0 | at most 5 V | 2.762 | tt temp=-40 vdd=1.65 | 2.943 | ff temp=-40 vdd=1.65 | schematic |
+| vpeak_5v0 | at most 5 V | 2.761 | tt temp=-40 vdd=1.65 | 2.955 | ff temp=-40 vdd=1.65 | schematic |
 | pq_lp | at most 40 mW | 33.233 | tt temp=85 vdd=1.65 | 33.233 | tt temp=85 vdd=1.65 | schematic |
-| quiet | at most -54 dBV | -98.008 | tt | -96.712 | ss | schematic |
-| function_tt | at least 14 dBm | 16.312 | tt | 16.312 | tt | schematic |
-| function | at least 14 dBm | 16.312 | tt | 13.501 | ss | schematic |
-| startup | at most 0.1 dB | 0.000 | tt | 0.000 | ss | schematic |
-| spur_hp | at most -40 dBc | -86.067 | tt temp=85 vdd=1.35 | -75.477 | ss temp=-40 vdd=1.35 | schematic |
-| spur_lp | at most -40 dBc | -55.212 | tt temp=85 vdd=1.35 | -49.489 | ss temp=85 vdd=1.35 | schematic |
-| spur_cm_hp | at most -40 dBV | -63.296 | tt temp=85 vdd=1.35 | -58.874 | ss temp=85 vdd=1.35 | schematic |
-| spur_cm_lp | at most -40 dBV | -51.814 | tt temp=85 vdd=1.35 | -47.581 | ss temp=85 vdd=1.35 | schematic |
-| spur_function | at most -40 dBc | -94.381 | tt | -94.366 | ss | schematic |
+| quiet | at most -54 dBV | -97.988 | tt | -96.688 | ss | schematic |
+| function_tt | at least 14 dBm | 16.328 | tt | 16.328 | tt | schematic |
+| function | at least 14 dBm | 16.328 | tt | 13.522 | ss | schematic |
+| startup | at most 0.1 dB | 2.719e-05 | tt | 0.0001544 | ss | schematic |
+| spur_hp | at most -40 dBc | -86.261 | tt temp=85 vdd=1.35 | -74.983 | ss temp=-40 vdd=1.35 | schematic |
+| spur_lp | at most -40 dBc | -55.102 | tt temp=85 vdd=1.35 | -49.380 | ss temp=85 vdd=1.35 | schematic |
+| spur_cm_hp | at most -40 dBV | -63.635 | tt temp=85 vdd=1.35 | -59.089 | ss temp=85 vdd=1.35 | schematic |
+| spur_cm_lp | at most -40 dBV | -51.705 | tt temp=85 vdd=1.35 | -47.499 | ss temp=85 vdd=1.35 | schematic |
+| spur_function | at most -40 dBc | -94.380 | tt | -94.366 | ss | schematic |
 
 The quiescent rows with mismatch came from the same run. Over 30 fixed-seed samples at tt, pq_lp
-stays at or below 27.7 mW, the supply current spreads by 2.7 % (sigma over mean), and the imbalance of
-the main pair's idle drain currents lies between -2.4 % and +3.0 % (3 sigma).
+stays at or below 27.7 mW, the supply current spreads by 2.7 % (sigma over mean), and the imbalance
+of the main pair's idle drain currents lies between -2.4 % and +3.0 % (3 sigma).
 
 Rows still missed, and the parts not built yet, are listed with their reasons in signoff/pending.
-The first cut misses pout_hp, pae_hp and function at 1.35 V and 85 C, and vpeak_1v8 at 1.65 V, where
-6 dBm of drive swings the driver's gates and drains past 1.95 V. doc/failures.rst records the design
-failures met so far and doc/design_review.rst the review of the plan.
+The first cut misses pout_hp and pae_hp at ss, 1.35 V and 85 C, function at ss, and vpeak_1v8 at
+1.65 V, where 6 dBm of drive swings the driver's gates and drains past 1.95 V. doc/failures.rst
+records the design failures met so far and doc/design_review.rst the review of the plan.
 
 ### Stack knee
 
 The drive_hp bench also prints the peak current into each cascode drain node (from the ammeters on
-T3's primary) and, at that instant, the voltage across the main pair and across the cascode. In the run
-above, at ss, 1.35 V and -40 C in high-power mode at 3 dBm, the peak is 107.8 mA with 0.17 V across
-the main pair and 0.57 V across the cascode, whose gate-source voltage is then 1.19 V. The 2 x 8000 um
-cascode therefore carries the current there, and the output at that corner (13.5 dBm) is limited by the
-gate drive, not by the stack. At ss, 1.35 V and 85 C the output is 12.8 dBm.
+T3's primary, so it includes the current into the drain capacitance) and, at that instant, the
+voltage across the main pair and across the cascode. In the run above, at ss, 1.35 V and -40 C in
+high-power mode at 3 dBm, the peak is 107.9 mA with 0.17 V across the main pair and 0.57 V across
+the cascode, whose gate-source voltage is then 1.19 V. The 2 x 8000 um cascode therefore carries the
+current there, and the output at that corner (13.5 dBm) is limited by the gate drive, not by the
+stack. At ss, 1.35 V and 85 C the output is 12.8 dBm with a 102.0 mA peak and 0.54 V across the
+cascode.
 
 ## Use
 
-`make` netlists the schematics and runs every bench at the typical corner with `signoff sim`, printing
-its figures. `make test` runs the pytest cases and then `signoff run` on every configuration in
-signoff/. `.ci/run` installs the Python packages, builds the netlists and calls `make test`.
+`make` netlists the schematics and runs every bench at the typical corner with `signoff sim`,
+printing its figures. `make test` runs the pytest cases and then `signoff run` on every
+configuration in signoff/. `.ci/run` installs the Python packages, builds the netlists and calls
+`make test`.
 
 The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy
 and pytest, and `signoff`, the sign-off command of this machine. The last line that `signoff run`
-prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
-the pending list, signoff/pending, which CI prints.
+prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+on the pending list, signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
