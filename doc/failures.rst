@@ -67,4 +67,18 @@ was still rising by 40 mV a side over the last 10 ns of the window. At that corn
 centre-tap bypass and the gate capacitance of both pairs, about 8 pF by 0.8 V, in about 35 ns. ib_drv
 and ib_main were doubled again, to 200 uA and 400 uA, with the replicas widened to keep the current
 density, and the diode branch of the pfet mirror went to 80 uA so that its gate, which now carries
-250 units, recovers quickly. The same row then read -47.6 dBV in the drive_lp run at that corner.
+250 units, recovers quickly. The same figure then read -47.7 dBV in
+``signoff sim signoff/igloo_drive.toml drive_lp --corner ss`` at that corner.
+
+Driver overstress at 6 dBm, open
+--------------------------------
+
+The whole run gives vmax_1v8 = 2.55 V at ff, 1.65 V, -40 C against the 1.95 V limit, on the drain and
+source of a driver device. Split by the states of the peak bench at that corner, the largest
+gate-drain voltage of the driver is 1.77 V while disabled, 2.24 V through the enable edge, 2.30 V in
+steady low- and high-power operation and 2.38 V through the disable edge. Its gate-source voltage
+reaches 2.04 V. The cause is the drive level. T1 steps 6 dBm up to about 1.2 V a side at the driver
+gates at ff, where the gain is about 6 dB above tt, and the drains then swing by about 1.2 V around
+1.3 V. The gate short and its delayed release keep the disabled state and the enable edge below steady
+operation. The disable edge adds about 0.08 V as the drain feed rings when the current stops. No fix
+is in the design yet, and vpeak_1v8 stays on the pending list.
