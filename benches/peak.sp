@@ -8,6 +8,8 @@ xdut rf_in rf_out en mode iref vdd 0 igloo_drive
 ven en 0 pwl(0 0 60n 0 60.1n {vdd} 280n {vdd} 280.1n 0)
 vmode mode 0 pwl(0 0 150n 0 150.1n {vdd} 230n {vdd} 230.1n 0)
 
+* output is interpolated onto a 10 ps grid to keep the raw file near 50 MB, which can read a
+* 2.4 GHz peak low by about 0.3 %
 .options interp
 .control
 save all

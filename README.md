@@ -17,36 +17,6 @@ iref - igd_bias - ib_drv, ib_main, ib_aux - replica diodes - vb_drv, vb_main, vb
 en, mode - igd_enable - en_b, aux_off - pull-downs on vb_drv, vb_main, vb_aux
 ```
 
-## Cells
-
-| Cell | Source | Contents |
-|---|---|---|
-| igd_driver | xschem/igd_driver.sch | driver pair, replica, centre-tap feed and bypass, drain drop and bypass, neutralisation, T1 and T2 tuning and shunts, gate short with delayed release |
-| igd_core | xschem/igd_core.sch | main pair, auxiliary pair with MIM coupling, cascode pair with gate feed and bypass, main and auxiliary replicas with their feeds, supply decoupling with its snubber |
-| igd_bias | xschem/igd_bias.sch | reference input, pfet mirror that sources ib_drv, ib_main and ib_aux, switches that stop them |
-| igd_enable | xschem/igd_enable.sch | inverter and NAND for en_b and aux_off, pull-downs on the bias nodes |
-| igloo_drive | spice/igloo_drive.spice | the four cells, the three lumped transformers of spice/transformers.spice, the pads, the output tuning MIM and the ammeters on T2 and T3 |
-
-| Port | Direction | Description |
-|---|---|---|
-| rf_in | input | 50 ohm single-ended, through a 0.2 pF pad and T1 |
-| rf_out | output | 50 ohm single-ended, T3 secondary with a 0.2 pF pad |
-| en | input | CMOS level, high enables |
-| mode | input | CMOS level, high selects high-power mode |
-| iref | input | 20 uA reference current, sunk by a diode-connected nfet |
-| vdd | supply | 1.35 to 1.65 V |
-| vss | ground | |
-
-Every transformer has coupling 0.7 and Q 12 per whole winding at 2.4 GHz. A centre-tapped winding is
-two halves whose values are derived from the whole winding, and tests/test_transformers.py checks
-the end-to-end figures in .ac.
-
-| Transformer | Primary | Secondary |
-|---|---|---|
-| T1, input balun | 4.8 nH | 16 nH, centre-tapped |
-| T2, interstage | 7.3 nH, centre-tapped | 5.9 nH, centre-tapped |
-| T3, output | 1.41 nH, centre-tapped | 1.56 nH with 1.68 pF of MIM and the pad |
-
 ## Results
 
 Every figure below is from one run of `signoff run signoff/igloo_drive.toml` on the schematic
@@ -110,9 +80,9 @@ cascode.
 ## Use
 
 `make` netlists the schematics and runs every bench at the typical corner with `signoff sim`,
-printing its figures. `make test` runs the pytest cases and then `signoff run` on every
-configuration in signoff/. `.ci/run` installs the Python packages, builds the netlists and calls
-`make test`.
+printing its figures, and exits non-zero while any row is missed at that corner. `make test` runs
+the pytest cases and then `signoff run` on every configuration in signoff/. `.ci/run` installs the
+Python packages, builds the netlists and calls `make test`.
 
 The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy
 and pytest, and `signoff`, the sign-off command of this machine. The last line that `signoff run`
@@ -128,3 +98,33 @@ on the pending list, signoff/pending, which CI prints.
 | signoff | configuration, the locked limits, the pending list |
 | tests | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
 | doc | design review and design failures |
+
+## Cells
+
+| Cell | Source | Contents |
+|---|---|---|
+| igd_driver | xschem/igd_driver.sch | driver pair, replica, centre-tap feed and bypass, drain drop and bypass, neutralisation, T1 and T2 tuning and shunts, gate short with delayed release |
+| igd_core | xschem/igd_core.sch | main pair, auxiliary pair with MIM coupling, cascode pair with gate feed and bypass, main and auxiliary replicas with their feeds, supply decoupling with its snubber |
+| igd_bias | xschem/igd_bias.sch | reference input, pfet mirror that sources ib_drv, ib_main and ib_aux, switches that stop them |
+| igd_enable | xschem/igd_enable.sch | inverter and NAND for en_b and aux_off, pull-downs on the bias nodes |
+| igloo_drive | spice/igloo_drive.spice | the four cells, the three lumped transformers of spice/transformers.spice, the pads, the output tuning MIM and the ammeters on T2 and T3 |
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | 50 ohm single-ended, through a 0.2 pF pad and T1 |
+| rf_out | output | 50 ohm single-ended, T3 secondary with a 0.2 pF pad |
+| en | input | CMOS level, high enables |
+| mode | input | CMOS level, high selects high-power mode |
+| iref | input | 20 uA reference current, sunk by a diode-connected nfet |
+| vdd | supply | 1.35 to 1.65 V |
+| vss | ground | |
+
+Every transformer has coupling 0.7 and Q 12 per whole winding at 2.4 GHz. A centre-tapped winding is
+two halves whose values are derived from the whole winding, and tests/test_transformers.py checks
+the end-to-end figures in .ac.
+
+| Transformer | Primary | Secondary |
+|---|---|---|
+| T1, input balun | 4.8 nH | 16 nH, centre-tapped |
+| T2, interstage | 7.3 nH, centre-tapped | 5.9 nH, centre-tapped |
+| T3, output | 1.41 nH, centre-tapped | 1.56 nH with 1.68 pF of MIM and the pad |
