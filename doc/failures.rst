@@ -55,8 +55,9 @@ Gate short across both gates
 
 A single nfet between gp and gn saw 2.17 V across its drain and source at ff, 1.65 V and 6 dBm,
 because an open switch carries the whole differential swing. Each gate is now shorted to the
-bypassed centre tap by its own nfet, which then sees one side's swing (1.12 V in the driver's own
-run at that corner).
+bypassed centre tap by its own nfet, which then sees one side's swing. That figure, 1.12 V, came
+from a scratch run of the driver cell alone with a stand-in load at that corner, not from a project
+bench.
 
 Bias still settling inside the drive window at ss
 -------------------------------------------------

@@ -43,6 +43,10 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def last_window(data):
+    return data["time"][-1] - WINDOW_CYCLES / measure.F0
+
+
 def drive_figures(data, start):
     time = data["time"]
     if start < RAMP_END + RAMP_GAP:
@@ -85,7 +89,7 @@ def stack_knee(data, start):
 
 def drive(folder):
     data = vectors(folder / "drive.raw")
-    start = data["time"][-1] - WINDOW_CYCLES / measure.F0
+    start = last_window(data)
     output_dbm, pae, supply_w = drive_figures(data, start)
     spur_dbc, spur_cm_dbv = spurs(data, start)
     peak_a, main_v, cascode_v, cascode_gate_v = stack_knee(data, start)
@@ -105,10 +109,11 @@ def function(folder):
     time = data["time"]
     late = time[-1] - SETTLE_CYCLES / measure.F0
     early = late - SETTLE_GAP
-    output_dbm, _, _ = drive_figures(data, time[-1] - WINDOW_CYCLES / measure.F0)
+    start = last_window(data)
+    output_dbm, _, _ = drive_figures(data, start)
     late_dbm = measure.dbm(measure.fundamental(time, voltage(data, "rf_out"), late, SETTLE_CYCLES))
     early_dbm = measure.dbm(measure.fundamental(time, voltage(data, "rf_out"), early, SETTLE_CYCLES))
-    spur_dbc, spur_cm_dbv = spurs(data, time[-1] - WINDOW_CYCLES / measure.F0)
+    spur_dbc, spur_cm_dbv = spurs(data, start)
     emit("pout_dbm", output_dbm)
     emit("settle_db", abs(late_dbm - early_dbm))
     emit("spur_dbc", spur_dbc)
