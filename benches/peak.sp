@@ -5,6 +5,7 @@ igloo-drive device stress at 6 dBm, disabled, enable edge, low and high power, m
 .include benches/supply.spice
 xdut rf_in rf_out en mode iref vdd 0 igloo_drive
 .include benches/source.spice
+bemf emf 0 v = sqrt(0.4*pwr(10, {drive_dbm}/10)) * min(time/20n, 1) * sin(6.283185307*2.4e9*time)
 ven en 0 pwl(0 0 60n 0 60.1n {vdd} 280n {vdd} 280.1n 0)
 vmode mode 0 pwl(0 0 150n 0 150.1n {vdd} 230n {vdd} 230.1n 0)
 
