@@ -65,3 +65,10 @@ k1h l1a l1b {igd_khalf}
 k1a l1a l2 {kx}
 k1b l1b l2 {kx}
 .ends igd_xfmr_ct_se
+
+* lone winding, for feeds
+.subckt igd_inductor p n l=1n
+.param rw = {6.283185307*igd_f0*l/igd_q}
+l1 p a {l}
+r1 a n {rw}
+.ends igd_inductor

@@ -52,3 +52,27 @@ write second.raw
     assert z11.imag / z11.real == pytest.approx(12, abs=0.02)
     assert z22.imag / z22.real == pytest.approx(12, abs=0.02)
     assert z11.imag / (2 * np.pi * 2.4e9) == pytest.approx(float(first.rstrip("n")) * 1e-9, rel=1e-3)
+
+
+def feeds():
+    text = (ROOT / "spice" / "igloo_drive.spice").read_text()
+    found = re.findall(r"^(x\w+)\s.*?\sigd_inductor\s+l=(\S+)", text, re.MULTILINE)
+    assert found
+    return found
+
+
+@pytest.mark.parametrize("name, inductance", feeds())
+def test_feed_inductance_and_q(ngspice, name, inductance):
+    deck = f"""{name} at 2.4 GHz
+.include {ROOT / 'spice' / 'transformers.spice'}
+x1 p 0 igd_inductor l={inductance}
+i1 0 p dc 0 ac 1
+.control
+ac lin 1 2.4g 2.4g
+write feed.raw
+.endc
+.end
+"""
+    impedance = vectors(ngspice(deck) / "feed.raw")["v(p)"][0]
+    assert impedance.imag / impedance.real == pytest.approx(12, abs=0.02)
+    assert impedance.imag / (2 * np.pi * 2.4e9) == pytest.approx(float(inductance.rstrip("n")) * 1e-9, rel=1e-3)

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l7 lab=source_n}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
 T {as the other half} 740 -100 0 0 0.2 0.2 {}
 T {main pair} 280 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=600 nf=150 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=900 nf=225 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l9 lab=source_p}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l12 lab=vss}
-T {150 x 4 um, 6.4 mA idle at tt, class AB} 340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=600 nf=150 mult=1
+T {225 x 4 um, 6.4 mA idle at tt, class AB, wide enough to stay out of deep triode at the current peak} 340 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=900 nf=225 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1900 630 0 0 {name=l33 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l34 lab=vss}
 T {as the other side} 1920 500 0 0 0.2 0.2 {}
 T {replica diodes and centre tap feed} 1000 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=48 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1020 270 0 0 {name=l35 lab=vb_main}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l36 lab=vb_main}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=vss}
-T {8 x 4 um, 400 uA gives 6.4 mA a main device and charges the centre tap and gates quickly. The ratio is 16, not 18.75, because the main drain idles near 0.56 V} 1040 200 0 0 0.2 0.2 {}
+T {12 x 4 um, 400 uA gives 6.4 mA a main device and charges the centre tap and gates quickly. The ratio is 16, not 18.75, because the main drain idles near 0.56 V} 1040 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mreplica_aux L=0.15 W=50 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
