@@ -17,7 +17,7 @@ xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core
 * output transformer with ammeters on its primary halves
 vsense_p t3_p outp 0
 vsense_n t3_n outn 0
-xt3 t3_p t3_ct t3_n rf_out vss igd_xfmr_ct_se l1=1.41n l2=1.56n
+xt3 t3_p t3_ct t3_n rf_out vss igd_xfmr_ct_se l1=1.5n l2=1.56n
 xtune_out rf_out vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 mf=1
 cpad_out rf_out vss 0.2p
 
@@ -25,8 +25,8 @@ cpad_out rf_out vss 0.2p
 * The trap MIM series-resonates the common-mode inductance of T3's two primary halves at 4.8 GHz,
 * which shorts the second harmonic of the drains. The feed's parallel resistor damps the feed
 * against the trap near 1.5 GHz.
-xtrap t3_ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
-xfeed vdd t3_ct igd_inductor l=1n
+xtrap t3_ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+xfeed vdd t3_ct igd_inductor l=0.75n
 xfeed_damp vdd t3_ct sky130_fd_pr__res_generic_po w=20 l=4
 
 * bias and enable
