@@ -83,3 +83,37 @@ gates at ff, where the gain is about 6 dB above tt, and the drains then swing by
 1.3 V. The gate short and its delayed release keep the disabled state and the enable edge below steady
 operation. The disable edge adds about 0.08 V as the drain feed rings when the current stops. No fix
 is in the design yet, and vpeak_1v8 stays on the pending list.
+
+Power stage saturated at ss, 1.35 V, 85 C
+-----------------------------------------
+
+The first cut gave pout_hp = 12.84 dBm and pae_hp = 18.7 % at ss, 1.35 V, 85 C. A drive sweep of the
+first cut (``signoff sim signoff/igloo_drive.toml drive_hp --corner ss --at vdd=1.35 --at temp=85
+--at drive_dbm=0,3,6,9``) gave 12.67, 12.84, 12.92 and 12.97 dBm, so more drive could not close the
+row. The harmonics of the 3 dBm run's waveforms showed three limits at once. The driver clipped, with
+its drains idling at 0.77 V through the drop and swinging down to 0.13 V, so the main gates got only
+0.72 V a side of fundamental (0.76 V at 9 dBm, while the driver gates rose from 0.76 to 1.40 V). The
+main pair sat at 0.12 V at the current peak. The cascode drains carried 0.27 V of second-harmonic
+common mode beside 0.72 V a side of fundamental, and their trough fell to 0.42 V.
+
+The main pair is now 2 x 900 um at the same idle current, with a 48 um replica, and T3's centre tap
+has a 4.8 GHz trap. With these alone the same run gave 14.61 dBm and 22.7 %. A load-pull of T3's
+primary and of the auxiliary width at that point then found the stage limited by current, not by
+swing: a lower load lost power and PAE, so T3's primary went from 1.41 to 1.5 nH, the highest load
+that the cascode drain capacitance still tunes at T3's optimum termination, and the auxiliary pair
+stays at 300 um, where PAE is flat within 0.1 % from 300 to 360 um. The run then gave 14.72 dBm and
+23.5 %, with 0.92 V a side of fundamental and 0.04 V of second harmonic at the cascode drains. The
+driver still clips at this point (drain trough 0.14 V, 0.78 V a side at the main gates).
+
+Centre-tap trap worth little on a current-limited stage
+-------------------------------------------------------
+
+The trap was planned to win swing back from the second harmonic. On the wider main pair the stage is
+limited by current, so the trap returns little, while the DC drop of its feed takes swing. With the
+tap wired straight to vdd in a scratch copy of the design, the drive_hp run at ss, 1.35 V, 85 C gave
+14.65 dBm and 23.4 % against 14.72 dBm and 23.5 % with the trap, and the cmz bench at tt gave 23 ohm a
+side against 5.2 ohm. The feed was cut from 1 nH to 0.75 nH to halve its drop, with its parallel
+resistor at 9.6 ohm, and the trap grew to five MIM units to keep the common-mode impedance at 4.8 GHz
+under 6.5 ohm at the low cap corner (5.9 ohm at ff in ``signoff sim signoff/igloo_drive.toml cmz
+--corner ff``). An 8 ohm resistor gave 6.7 ohm there, because res_generic_po runs low at that
+corner and loads the trap.
