@@ -97,11 +97,12 @@ main pair sat at 0.12 V at the current peak. The cascode drains carried 0.27 V o
 common mode beside 0.72 V a side of fundamental, and their trough fell to 0.42 V.
 
 The main pair is now 2 x 900 um at the same idle current, with a 48 um replica, and T3's centre tap
-has a 4.8 GHz trap. With these alone the same run gave 14.61 dBm and 22.7 %. A load-pull of T3's
-primary and of the auxiliary width at that point then found the stage limited by current, not by
-swing: a lower load lost power and PAE, so T3's primary went from 1.41 to 1.5 nH, the highest load
-that the cascode drain capacitance still tunes at T3's optimum termination, and the auxiliary pair
-stays at 300 um, where PAE is flat within 0.1 % from 300 to 360 um. The run then gave 14.72 dBm and
+has a 4.8 GHz trap. With these alone the same run gave 14.61 dBm and 22.7 %. A load-pull at that
+point, run with plain ngspice on a parameterised scratch copy of the netlists, found the stage limited
+by current, not by swing. A lower load lost power and PAE (a differential load near 33 ohm lost
+0.35 dB and 2.9 % against 45 ohm), so T3's primary went from 1.41 to 1.5 nH, where output and PAE
+peaked over 1.41 to 2.0 nH. The auxiliary pair stays at 300 um, since PAE is flat within 0.1 % from
+300 to 360 um and falls on either side. The run then gave 14.72 dBm and
 23.5 %, with 0.92 V a side of fundamental and 0.04 V of second harmonic at the cascode drains. The
 driver still clips at this point (drain trough 0.14 V, 0.78 V a side at the main gates).
 
