@@ -101,3 +101,62 @@ A second reading of the plan added two cases.
      - The drive and function benches print the largest spectral line of rf_out, and of the common-mode
        sums that quiet reads, that is no harmonic of the drive.
      - spur_hp, spur_lp, spur_cm_hp, spur_cm_lp, spur_function
+
+The first cut was then simulated at the extreme corners, and the revision that follows from those runs
+was read by one reviewer who had no part in it, working by calculation from the specification, the
+plan, this record and the first-cut netlists. DR-11 and DR-12 come from the runs, DR-13 to DR-15
+from the reading, and DR-16 from a trial of Magic's extraction on a small drawn device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - At ss, 1.35 V, 85 C in high-power mode the power stage saturates near 13.0 dBm. The cascode
+       drains carry 0.27 V of second-harmonic common mode, because the drain capacitance resonates
+       with the common-mode inductance of T3's primary halves at 1.87 f0 whatever T3's inductance. The
+       main pair is held in triode and the driver caps the main-gate swing.
+     - blocks pout_hp, pae_hp, function
+     - A MIM trap from T3's centre tap to ground, fed from vdd through a damped 0.75 nH winding, and the
+       main pair widened to 2 x 900 um at the same idle current. doc/failures.rst records what each
+       part was worth.
+     - pout_hp, pae_hp and function at ss, zcm_hp and zcm_lp at every corner, quiet and the spur rows
+   * - DR-12
+     - At ff, 1.65 V, -40 C and 6 dBm, T1 swings the driver gates by 1.2 V a side, the driver switches
+       and its drains run from 0.08 to 2.54 V.
+     - blocks vpeak_1v8
+     - T1's step-up lowered and the driver widened, so that the driver stays a controlled source and
+       the power stage alone compresses.
+     - vpeak_1v8
+   * - DR-13
+     - At the same point, a driver that stays a current source still reaches 2.0 to 2.08 V from gate to
+       drain, a pair that the first budgets never named.
+     - blocks vpeak_1v8
+     - The driver is budgeted on its drain maximum less its gate minimum, at most 1.85 V in every state
+       of the peak bench.
+     - vpeak_1v8
+   * - DR-14
+     - A common-mode short at 2 f0 at the driver drains needs about 1.4 pF at the tap with no resistor
+       in its path, which removes the damping that DR-8 needs.
+     - would trade a stability fault for a waveform
+     - No second-harmonic short at the driver drains. The damping resistor stays.
+     - quiet and the spur rows
+   * - DR-15
+     - At ss, 1.35 V, 85 C in low-power mode the output is current-limited, so a load chosen for high
+       power alone (about 34 ohm) drops pae_lp to 10.9 %.
+     - blocks pae_lp, squeezes pq_lp
+     - The load-pull maximises high-power output and PAE subject to pae_lp and pout_lp at the same
+       point and pq_lp at tt, 1.65 V, 85 C.
+     - pae_lp, pout_lp, pq_lp, pq_lp_mismatch
+   * - DR-16
+     - Magic extracts one transistor a finger, so the drawn core becomes about 3,600 transistors and a
+       drive transient runs for tens of minutes.
+     - blocks CI within 30 minutes
+     - The fingers of each device are merged back into one device in the extracted netlist that
+       signoff simulates, keeping every wiring capacitor.
+     - CI time, sparam at tt on both netlists
