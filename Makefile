@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function drive_hp drive_lp sparam quiescent peak
 PYTHON ?= python3
 
-.PHONY: all netlists tt test pytest signoff clean
+.PHONY: all netlists tt test pytest signoff load-pull clean
 
 all: tt
 
@@ -24,6 +24,10 @@ build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice
 
 tt: netlists
 	@status=0; for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || status=1; done; exit $$status
+
+# T3's primary and the auxiliary width at ss, 1.35 V, 85 C; about 5 minutes on 4 cores
+load-pull: netlists
+	$(PYTHON) -m igloo.load_pull
 
 pytest:
 	$(PYTHON) -m pytest -q tests
