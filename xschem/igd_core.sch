@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l7 lab=source_n}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
 T {as the other half} 740 -100 0 0 0.2 0.2 {}
 T {main pair} 280 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=600 nf=150 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=900 nf=225 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l9 lab=source_p}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l12 lab=vss}
-T {150 x 4 um, 6.4 mA idle at tt, class AB} 340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=600 nf=150 mult=1
+T {900 um, 225 x 4 um, class AB} 340 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=900 nf=225 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l17 lab=source_p}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l18 lab=aux_gate_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l20 lab=vss}
-T {60 x 5 um, class C, width ratio 0.5 to the main} 340 500 0 0 0.2 0.2 {}
+T {300 um, 60 x 5 um, class C, one third of the main width} 340 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=Maux_n L=0.15 W=300 nf=60 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1900 630 0 0 {name=l33 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l34 lab=vss}
 T {as the other side} 1920 500 0 0 0.2 0.2 {}
 T {replica diodes and centre tap feed} 1000 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=48 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1020 270 0 0 {name=l35 lab=vb_main}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l36 lab=vb_main}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=vss}
-T {8 x 4 um, 400 uA gives 6.4 mA a main device and charges the centre tap and gates quickly. The ratio is 16, not 18.75, because the main drain idles near 0.56 V} 1040 200 0 0 0.2 0.2 {}
+T {48 um, 12 x 4 um, 400 uA charges the centre tap and gates quickly} 1040 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mreplica_aux L=0.15 W=50 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,25 +194,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=Csnubber model=cap_mim_m3_1
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l61 lab=snubber}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l62 lab=vss}
 T {200 pF snubber} 1620 800 0 0 0.2 0.2 {}
-T {wire-load estimates, removed once the layout is extracted} 280 760 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 900 0 0 {name=Cwire_source_p m=1 value=100f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l63 lab=source_p}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 400 900 0 0 {name=Cwire_source_n m=1 value=100f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l65 lab=source_n}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 500 900 0 0 {name=Cwire_outp m=1 value=150f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 500 870 0 0 {name=l67 lab=outp}
-C {devices/lab_pin.sym} 500 930 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} 600 900 0 0 {name=Cwire_outn m=1 value=150f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l69 lab=outn}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l70 lab=vss}
-C {devices/capa.sym} 700 900 0 0 {name=Cwire_gp m=1 value=100f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 700 870 0 0 {name=l71 lab=gp}
-C {devices/lab_pin.sym} 700 930 0 0 {name=l72 lab=vss}
-C {devices/capa.sym} 800 900 0 0 {name=Cwire_gn m=1 value=100f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 800 870 0 0 {name=l73 lab=gn}
-C {devices/lab_pin.sym} 800 930 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 900 900 0 0 {name=Cwire_cascode_gate m=1 value=100f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 900 870 0 0 {name=l75 lab=cascode_gate}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l76 lab=vss}
