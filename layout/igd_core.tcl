@@ -1,0 +1,486 @@
+# device sizes, um
+set device(main)         {sky130_fd_pr__nfet_01v8 4 0.15 225}
+set device(aux)          {sky130_fd_pr__nfet_01v8 5 0.15 60}
+set device(cascode)      {sky130_fd_pr__nfet_g5v0d10v5 5 0.5 1600}
+set device(replica_main) {sky130_fd_pr__nfet_01v8 4 0.15 12}
+set device(replica_aux)  {sky130_fd_pr__nfet_01v8 5 0.15 10}
+set resistor(aux)        {sky130_fd_pr__res_high_po_1p41 1.41 8}
+set resistor(main_feed)  {sky130_fd_pr__res_high_po_1p41 1.41 1}
+set resistor(cascode)    {sky130_fd_pr__res_high_po_5p73 5.73 1.52}
+set resistor(damp)       {sky130_fd_pr__res_generic_po 10 1}
+set resistor(snubber)    {sky130_fd_pr__res_generic_po 32 2}
+set mim(coupling)        1
+set mim(centre)          2
+set mim(cascode)         11
+set mim(decouple)        56
+set mim(snubber)         111
+set cascode_rows 16
+set bank_columns 12
+
+# A wire that carries a side's whole 100 mA peak is sized to the kit's rms limit at 90 C, 6.1 mA/um
+# on met1 and met2 and 14.9 mA/um on met3 and met4. It keeps at least 17 um of met1 or met2 in
+# parallel, or 7 um of met3 or met4, as the 8 um buses and the met4 columns do.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+load igd_core
+units internal
+snap internal
+drc off
+
+proc um {value} {
+    return [expr {int(round($value * 200))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc label_at {name layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    label $name c $layer
+}
+
+# a via stack centred on a rectangle, grown to the least size that its top via needs
+proc stack {xa ya xb yb from to} {
+    set size [expr {$to eq "metal5" ? 1.6 : 0.5}]
+    set cx [expr {($xa + $xb) / 2.0}]
+    set cy [expr {($ya + $yb) / 2.0}]
+    set hw [expr {max(abs($xb - $xa), $size) / 2.0}]
+    set hh [expr {max(abs($yb - $ya), $size) / 2.0}]
+    set inset {via1 0.03 via2 0.04 via3 0.06 via4 0.13}
+    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+    foreach layer [lrange $layers [lsearch $layers $from] [lsearch $layers $to]] {
+        set d [expr {[dict exists $inset $layer] ? [dict get $inset $layer] : 0}]
+        rect $layer [expr {$cx - $hw + $d}] [expr {$cy - $hh + $d}] [expr {$cx + $hw - $d}] [expr {$cy + $hh - $d}]
+    }
+}
+
+# placement: the kit's cells are symmetric about their origin
+proc place {name cell x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[um $x] - ($x2 - $x1) / 2}] [expr {[um $y] - ($y2 - $y1) / 2}]
+    select clear
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] fx1 fy1 fx2 fy2
+    return [list [expr {$fx2 / 200.0}] [expr {$fy2 / 200.0}]]
+}
+
+proc ring_half {cell w l fingers} {
+    set half [place scratch $cell -500 -500 w $w l $l nf $fingers]
+    select cell scratch
+    delete
+    return $half
+}
+
+# a multi-finger unit with its own fingers wired
+# Even stripes counted from the outer end are sources and odd ones drains, so that the p side is
+# the mirror image of the n side. Drains get the upper met3 strap and sources the lower one.
+# Sources tied to the guard ring also give the substrate its ground.
+proc transistor {name kind fingers x y drain source {tie 0}} {
+    global device pitch straps
+    lassign $device($kind) cell w l
+    set ring_metal [expr {$tie ? 100 : 0}]
+    set ring [place $name $cell $x $y w $w l $l nf $fingers viagb $ring_metal viagt $ring_metal]
+    lassign $ring hx hy
+    set p $pitch($kind)
+    set h [expr {$w / 2.0}]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set last [expr {$x + $fingers * $p / 2.0}]
+    rect metal3 [expr {$first - 0.2}] [expr {$y + 0.2}] [expr {$last + 0.2}] [expr {$y + $h}]
+    rect metal3 [expr {$first - 0.2}] [expr {$y - $h}] [expr {$last + 0.2}] [expr {$y - 0.2}]
+    lappend straps [list $drain [expr {$first - 0.2}] [expr {$y + 0.2}] [expr {$last + 0.2}] [expr {$y + $h}]]
+    lappend straps [list $source [expr {$first - 0.2}] [expr {$y - $h}] [expr {$last + 0.2}] [expr {$y - 0.2}]]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$first + $i * $p}]
+        set outer [expr {$x > 0 ? $fingers - $i : $i}]
+        rect metal2 [expr {$xs - 0.13}] [expr {$y - $h}] [expr {$xs + 0.13}] [expr {$y + $h}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y - $h + 0.05}] [expr {$xs + 0.13}] [expr {$y + $h - 0.05}]
+        if {$outer % 2 == 0} {
+            rect via2 [expr {$xs - 0.14}] [expr {$y - $h + 0.1}] [expr {$xs + 0.14}] [expr {$y - 0.3}]
+            if {$tie} {
+                rect metal2 [expr {$xs - 0.13}] [expr {$y - $hy}] [expr {$xs + 0.13}] [expr {$y - $h + 0.1}]
+                rect metal1 [expr {$xs - 0.13}] [expr {$y - $hy - 0.16}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.16}]
+                rect metal2 [expr {$xs - 0.13}] [expr {$y - $hy - 0.16}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.16}]
+                rect via1 [expr {$xs - 0.13}] [expr {$y - $hy - 0.13}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.13}]
+            }
+        } else {
+            rect via2 [expr {$xs - 0.14}] [expr {$y + 0.3}] [expr {$xs + 0.14}] [expr {$y + $h - 0.1}]
+        }
+    }
+
+    # gate bars above and below, joined by risers beyond the guard ring
+    set reach [expr {$hx + 0.9}]
+    foreach sign {1 -1} {
+        set bar1 [expr {$y + $sign * ($h + 0.16)}]
+        set bar2 [expr {$y + $sign * ($h + 0.39)}]
+        rect metal1 [expr {$x - $reach - 0.05}] $bar1 [expr {$x + $reach + 0.05}] $bar2
+        foreach end {1 -1} {
+            set outer [expr {$x + $end * $reach}]
+            set inner [expr {$x + $end * ($reach - 0.4)}]
+            rect via1 $inner [expr {$y + $sign * ($h + 0.145)}] $outer [expr {$y + $sign * ($h + 0.405)}]
+            rect metal2 $inner [expr {$y - $h - 0.45}] $outer [expr {$y + $h + 0.45}]
+        }
+    }
+    return [list $hx $hy [expr {$x - $reach}] [expr {$x + $reach}] $first $last]
+}
+
+# a riser, given by its left edge, carried to a met3 line
+proc riser_to {x1 y_from y_line} {
+    set x2 [expr {$x1 + 0.4}]
+    rect metal2 $x1 $y_from $x2 $y_line
+    rect via2 [expr {$x1 - 0.02}] [expr {$y_line - 0.3}] [expr {$x2 + 0.02}] [expr {$y_line + 0.3}]
+}
+
+# met4 columns over a block, alternately on two nets, each through via3 to its own straps
+proc columns {x1 x2 y1 y2 up_net up_end down_net down_end} {
+    global straps
+    set width 2.4
+    set gap 0.8
+    set count [expr {int(($x2 - $x1 + $gap) / ($width + $gap))}]
+    set start [expr {($x1 + $x2) / 2.0 - ($count * ($width + $gap) - $gap) / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set a [expr {$start + $k * ($width + $gap)}]
+        set b [expr {$a + $width}]
+        if {$k % 2 == 0} {
+            set net $up_net
+            rect metal4 $a $y1 $b $up_end
+        } else {
+            set net $down_net
+            rect metal4 $a $down_end $b $y2
+        }
+        foreach strap $straps {
+            lassign $strap strap_net sx1 sy1 sx2 sy2
+            if {$strap_net ne $net} continue
+            set vx1 [expr {max($a, $sx1) + 0.05}]
+            set vx2 [expr {min($b, $sx2) - 0.05}]
+            if {$vx2 - $vx1 < 0.32 || $sy1 < $y1 - 0.01 || $sy2 > $y2 + 0.01} continue
+            rect via3 $vx1 [expr {$sy1 + 0.05}] $vx2 [expr {$sy2 - 0.05}]
+        }
+    }
+}
+
+proc resistor_terminals {x y w l} {
+    set top [list [expr {$x - $w / 2.0 + 0.1}] [expr {$y + $l / 2.0 + 0.15}] \
+        [expr {$x + $w / 2.0 - 0.1}] [expr {$y + $l / 2.0 + 1.95}]]
+    set bottom [list [expr {$x - $w / 2.0 + 0.1}] [expr {$y - $l / 2.0 - 1.95}] \
+        [expr {$x + $w / 2.0 - 0.1}] [expr {$y - $l / 2.0 - 0.15}]]
+    return [list $top $bottom]
+}
+
+# The kit's generator will not draw res_generic_po under 1.65 um, a limit that no design rule
+# sets, so a shorter one is given its own lmin.
+proc place_resistor {name kind x y {parts 1}} {
+    global resistor
+    lassign $resistor($kind) cell w l
+    set w [expr {$w / $parts}]
+    lassign [place $name $cell $x $y w $w l $l lmin [expr {min($l, 0.5)}]] hx hy
+    return [concat [list $hx $hy] [resistor_terminals $x $y $w $l]]
+}
+
+proc pad {box size} {
+    lassign $box x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set half [expr {$size / 2.0}]
+    return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+}
+
+foreach kind {main aux cascode replica_main replica_aux} {
+    lassign $device($kind) cell w l
+    set pitch($kind) [expr {[lindex [ring_half $cell $w $l 4] 0] - [lindex [ring_half $cell $w $l 2] 0]}]
+}
+set straps {}
+
+# main and auxiliary units, two rows a side, with the replicas on the axis between them
+# Each side is point-symmetric about its own centre (main, aux over aux, main), so both devices
+# share one centroid, and the n side is the p side mirrored about x = 0.
+set main_fingers [lindex $device(main) 3]
+set aux_fingers [lindex $device(aux) 3]
+set main_split [list [expr {($main_fingers + 1) / 2}] [expr {$main_fingers / 2}]]
+set aux_split [list [expr {($aux_fingers + 1) / 2}] [expr {$aux_fingers / 2}]]
+lassign $device(aux) cell w l
+set aux_half [lindex [ring_half $cell $w $l 2] 1]
+set row_top 0.0
+set row_bottom [expr {-2 * $aux_half - 3.4}]
+set channel_top [expr {$row_top + $aux_half + 1.4}]
+set channel_mid [expr {($row_top + $row_bottom) / 2.0}]
+set channel_bottom [expr {$row_bottom - $aux_half - 1.4}]
+set block_inner 9.0
+
+foreach side {p n} sign {1 -1} {
+    set drain source_$side
+    set rows [list \
+        [list $row_top aux [lindex $aux_split 0] $channel_mid main [lindex $main_split 0] $channel_top] \
+        [list $row_bottom main [lindex $main_split 1] $channel_bottom aux [lindex $aux_split 1] $channel_mid]]
+    set block_outer 0
+    foreach row $rows index {1 2} {
+        lassign $row y inner_kind inner_fingers inner_line outer_kind outer_fingers outer_line
+        set x $block_inner
+        foreach kind [list $inner_kind $outer_kind] fingers [list $inner_fingers $outer_fingers] \
+                line [list $inner_line $outer_line] {
+            lassign $device($kind) cell w l
+            set half [expr {[lindex [ring_half $cell $w $l $fingers] 0] + 0.9}]
+            set cx [expr {$x + $half}]
+            set name ${kind}_${side}_$index
+            lassign [transistor $name $kind $fingers [expr {$sign * $cx}] $y $drain vss 1] hx hy left right
+            riser_to $left $y $line
+            riser_to [expr {$right - 0.4}] $y $line
+            set x [expr {$cx + $half + 1.2}]
+        }
+        set block_outer [expr {max($block_outer, $x - 1.2)}]
+    }
+    set block_end($side) $block_outer
+}
+set block_outer [expr {max($block_end(p), $block_end(n))}]
+
+# replicas on the axis, gate to drain through their risers and drain straps
+set replica_main [transistor replica_main replica_main [lindex $device(replica_main) 3] 0 $row_top vb_main vss 1]
+set replica_aux [transistor replica_aux replica_aux [lindex $device(replica_aux) 3] 0 $row_bottom vb_aux vss 1]
+foreach unit [list $replica_main $replica_aux] y [list $row_top $row_bottom] kind {replica_main replica_aux} {
+    lassign $unit hx hy left right
+    set h [expr {[lindex $device($kind) 1] / 2.0}]
+    set extra [expr {$kind eq "replica_aux" ? 2.8 : 0.0}]
+    rect metal3 [expr {$left - $extra}] [expr {$y + 0.2}] [expr {$right + $extra}] [expr {$y + $h}]
+    foreach end [list $left $right] {
+        set x1 [expr {$end > 0 ? $end - 0.4 : $end}]
+        rect via2 [expr {$x1 - 0.02}] [expr {$y + 0.4}] [expr {$x1 + 0.42}] [expr {$y + $h - 0.1}]
+    }
+}
+rect metal4 -2.0 [expr {$channel_bottom - 3.0}] 2.0 [expr {$row_top - 0.25}]
+foreach y [list $row_top $row_bottom] kind {replica_main replica_aux} {
+    set h [expr {[lindex $device($kind) 1] / 2.0}]
+    rect via3 -1.9 [expr {$y - $h + 0.05}] 1.9 [expr {$y - 0.3}]
+}
+set vb_main_top [expr {$row_top + [lindex $device(replica_main) 1] / 2.0}]
+stack -0.8 [expr {$row_top + 0.3}] 0.8 [expr {$vb_main_top - 0.1}] metal3 metal5
+set vb_aux_x [expr {[lindex $replica_aux 3] + 1.7}]
+set vb_aux_top [expr {$row_bottom + [lindex $device(replica_aux) 1] / 2.0}]
+foreach sign {1 -1} {
+    stack [expr {$sign * ($vb_aux_x - 0.8)}] [expr {$row_bottom + 0.3}] [expr {$sign * ($vb_aux_x + 0.8)}] \
+        [expr {$vb_aux_top - 0.1}] metal3 metal5
+}
+
+# cascode stacks above the main block
+lassign $device(cascode) cell w l fingers
+lassign [ring_half $cell $w $l [expr {$fingers / $cascode_rows}]] cascode_half cascode_ring
+set cascode_pitch [expr {2 * $cascode_ring + 0.6}]
+set source_bus_bottom [expr {$channel_top + 2.0}]
+set source_bus_top [expr {$source_bus_bottom + 8.0}]
+set cascode_first [expr {$source_bus_top + 2.0 + $cascode_ring}]
+set cascode_width [expr {$cascode_half + 0.9}]
+set cascode_x [expr {$block_inner - 0.5 + $cascode_width}]
+foreach side {p n} sign {1 -1} {
+    for {set row 0} {$row < $cascode_rows} {incr row} {
+        set row_fingers [expr {($row + 1) * $fingers / $cascode_rows - $row * $fingers / $cascode_rows}]
+        set y [expr {$cascode_first + $row * $cascode_pitch}]
+        set unit [transistor cascode_${side}_$row cascode $row_fingers [expr {$sign * $cascode_x}] $y out$side source_$side]
+    }
+    lassign $unit hx hy left right
+    set cascode_top [expr {$y + $cascode_ring}]
+    set cascode_bottom [expr {$cascode_first - $cascode_ring}]
+    foreach x1 [list $left [expr {$right - 0.4}]] {
+        rect metal2 $x1 [expr {$cascode_bottom - 0.3}] [expr {$x1 + 0.4}] [expr {$cascode_top + 0.3}]
+    }
+    set gate_outer [expr {$sign * ($cascode_x + $cascode_width)}]
+    set gate_line($side) [list [expr {$gate_outer - $sign * 0.4}] [expr {$gate_outer + $sign * 1.6}]]
+    lassign $gate_line($side) gx1 gx2
+    stack $gx1 [expr {$cascode_top - 2.0}] $gx2 $cascode_top metal2 metal5
+}
+set cascode_inner [expr {$cascode_x - $cascode_width}]
+foreach y [list [expr {$cascode_bottom + 0.2}] [expr {($cascode_bottom + $cascode_top) / 2.0}] [expr {$cascode_top - 0.6}]] {
+    rect metal2 [expr {-$cascode_inner - 0.4}] $y [expr {$cascode_inner + 0.4}] [expr {$y + 0.4}]
+}
+label_at cascode_gate metal2 -1 $y 1 [expr {$y + 0.4}]
+
+# buses and met4 columns
+set outer_edge [expr {max($block_outer, $cascode_x + $cascode_width - 0.9)}]
+set output_bus_bottom [expr {$cascode_top + 1.5}]
+set output_bus_top [expr {$output_bus_bottom + 8.0}]
+set vss_bus_top [expr {$channel_bottom - 2.0}]
+set vss_bus_bottom [expr {$vss_bus_top - 8.0}]
+set main_top [expr {$row_top + $aux_half}]
+set main_bottom [expr {$row_bottom - $aux_half}]
+foreach side {p n} sign {1 -1} {
+    set inner [expr {$sign * ($cascode_inner + 0.9)}]
+    set outer [expr {$sign * ($cascode_x + $cascode_width - 0.9)}]
+    rect metal4 $inner $output_bus_bottom $outer $output_bus_top
+    rect metal4 [expr {$sign * $block_inner}] $source_bus_bottom [expr {$sign * ($outer_edge - 0.9)}] $source_bus_top
+    set x1 [expr {min($inner, $outer)}]
+    set x2 [expr {max($inner, $outer)}]
+    columns $x1 $x2 [expr {$cascode_bottom + 0.5}] [expr {$cascode_top - 0.5}] \
+        out$side $output_bus_bottom source_$side $source_bus_top
+    set x1 [expr {$sign > 0 ? $block_inner : -$block_end(n)}]
+    set x2 [expr {$sign > 0 ? $block_end(p) : -$block_inner}]
+    columns $x1 $x2 $main_bottom $main_top source_$side $source_bus_bottom vss $vss_bus_top
+    label_at out$side metal4 [expr {$sign * 30}] $output_bus_bottom [expr {$sign * 32}] $output_bus_top
+    label_at source_$side metal4 [expr {$sign * 30}] $source_bus_bottom [expr {$sign * 32}] $source_bus_top
+}
+rect metal4 [expr {-$block_outer}] $vss_bus_bottom $block_outer $vss_bus_top
+label_at vss metal4 30 $vss_bus_bottom 31 $vss_bus_top
+
+# auxiliary coupling MIMs and gate lines beyond each side of the main block
+set coupling_x [expr {$block_outer + 6.0 + 16.0}]
+set coupling_y $channel_mid
+set aux_x [expr {$block_outer + 2.5}]
+set plate_inner [expr {$coupling_x - 15.93}]
+foreach side {p n} sign {1 -1} {
+    place coupling_$side sky130_fd_pr__cap_mim_m3_1 [expr {$sign * $coupling_x}] $coupling_y w 30 l 30 nx $mim(coupling) ny 1
+    if {$sign < 0} {
+        select cell coupling_$side
+        sideways
+        select clear
+    }
+    foreach y [list $channel_top $channel_bottom] {
+        rect metal3 [expr {$sign * $block_inner}] [expr {$y - 0.4}] [expr {$sign * ($plate_inner + 1.0)}] [expr {$y + 0.4}]
+    }
+    rect metal3 [expr {$sign * $block_inner}] [expr {$channel_mid - 0.4}] [expr {$sign * ($aux_x + 0.8)}] [expr {$channel_mid + 0.4}]
+    rect via3 [expr {$sign * ($aux_x - 0.8)}] [expr {$channel_mid - 0.4}] [expr {$sign * ($aux_x + 0.8)}] [expr {$channel_mid + 0.4}]
+    rect metal4 [expr {$sign * ($aux_x - 0.8)}] [expr {$channel_mid - 0.8}] [expr {$sign * ($coupling_x)}] [expr {$channel_mid + 0.8}]
+    label_at aux_gate_$side metal3 [expr {$sign * ($block_inner + 1)}] [expr {$channel_mid - 0.4}] [expr {$sign * ($block_inner + 2)}] [expr {$channel_mid + 0.4}]
+    label_at g$side metal3 [expr {$sign * ($block_inner + 1)}] [expr {$channel_top - 0.4}] [expr {$sign * ($block_inner + 2)}] [expr {$channel_top + 0.4}]
+}
+
+# resistor strip under the main block
+set strip_top [expr {$vss_bus_bottom - 2.0}]
+set raux_length [lindex $resistor(aux) 2]
+set raux_y [expr {$coupling_y - 15.93 - 2.0 - $raux_length / 2.0 - 2.7}]
+set vb_aux_y [expr {$raux_y - $raux_length / 2.0 - 1.05}]
+foreach side {p n} sign {1 -1} {
+    lassign [place_resistor aux_$side aux [expr {$sign * $aux_x}] $raux_y] hx hy top bottom
+    lassign [pad $top 1.0] tx1 ty1 tx2 ty2
+    stack $tx1 $ty1 $tx2 $ty2 metal1 metal4
+    rect metal4 [expr {$sign * ($aux_x - 0.8)}] $ty1 [expr {$sign * ($aux_x + 0.8)}] $channel_mid
+    lassign [pad $bottom 1.0] bx1 by1 bx2 by2
+    stack $bx1 $by1 $bx2 $by2 metal1 metal3
+    rect metal3 [expr {$sign * ($vb_aux_x - 0.7)}] [expr {$vb_aux_y - 0.5}] [expr {$sign * ($aux_x + 0.5)}] [expr {$vb_aux_y + 0.5}]
+    rect metal5 [expr {$sign * ($vb_aux_x - 0.8)}] $vb_aux_y [expr {$sign * ($vb_aux_x + 0.8)}] [expr {$row_bottom + 1.0}]
+    stack [expr {$sign * ($vb_aux_x - 0.7)}] [expr {$vb_aux_y - 0.5}] [expr {$sign * ($vb_aux_x + 0.7)}] [expr {$vb_aux_y + 0.9}] metal3 metal5
+}
+label_at vb_aux metal3 [expr {$vb_aux_x + 2}] [expr {$vb_aux_y - 0.5}] [expr {$vb_aux_x + 3}] [expr {$vb_aux_y + 0.5}]
+
+set feed_y [expr {$strip_top - 5.0}]
+lassign [place_resistor main_feed main_feed 0 $feed_y] hx hy feed_top feed_bottom
+lassign [pad $feed_top 1.2] x1 y1 x2 y2
+stack $x1 $y1 $x2 $y2 metal1 metal5
+rect metal5 -0.8 $y1 0.8 [expr {$row_top + 1.0}]
+label_at vb_main metal5 -0.8 [expr {$vss_bus_bottom}] 0.8 [expr {$vss_bus_top}]
+set damp_y [expr {$feed_y - $hy - 6.0}]
+lassign [place_resistor damp damp 0 $damp_y] hx hy damp_top damp_bottom
+lassign $feed_bottom x1 y1 x2 y2
+lassign $damp_top dx1 dy1 dx2 dy2
+rect metal1 -0.5 $dy1 0.5 $y2
+label_at ct_main metal1 -0.5 [expr {$dy2 + 0.3}] 0.5 [expr {$dy2 + 0.8}]
+lassign [pad $damp_bottom 1.2] x1 y1 x2 y2
+stack $x1 $y1 $x2 $y2 metal1 metal5
+set bank_top [expr {$damp_y - $hy - 4.0}]
+
+# MIM bank: rows centred on the axis, bottom plates joined in one met3 plane at vss
+# Magic cannot stack via4 on a MIM contact, so each top plate reaches met5 through met4 tabs
+# above and below the capacitor.
+set unit_pitch 33.06
+set row_pitch 36.0
+set bank_half [expr {$bank_columns * $unit_pitch / 2.0}]
+set bank_rows {}
+foreach kind {centre cascode decouple snubber} {
+    set left $mim($kind)
+    while {$left > 0} {
+        set count [expr {min($left, $bank_columns)}]
+        lappend bank_rows [list $kind $count]
+        set left [expr {$left - $count}]
+    }
+}
+set band [expr {$bank_top - 6.0}]
+set y [expr {$band - $row_pitch / 2.0}]
+set index 0
+foreach row $bank_rows {
+    lassign $row kind count
+    place bank_$index sky130_fd_pr__cap_mim_m3_1 0 $y w 30 l 30 nx $count ny 1
+    for {set k 0} {$k < $count} {incr k} {
+        set cx [expr {($k - ($count - 1) / 2.0) * $unit_pitch}]
+        foreach sign {1 -1} {
+            rect metal4 [expr {$cx - 15.0}] [expr {$y + $sign * 14.0}] [expr {$cx + 13.5}] [expr {$y + $sign * 16.8}]
+            rect via4 [expr {$cx - 14.8}] [expr {$y + $sign * 15.3}] [expr {$cx + 13.3}] [expr {$y + $sign * 16.6}]
+        }
+    }
+    set half_row [expr {$count * $unit_pitch / 2.0 - 0.5}]
+    if {![info exists sheet($kind)]} {
+        set sheet($kind) [list [expr {-$half_row}] [expr {$y + 17.0}] $half_row [expr {$y - 17.0}]]
+    } else {
+        lassign $sheet($kind) x1 y1 x2 y2
+        set sheet($kind) [list [expr {min($x1, -$half_row)}] $y1 [expr {max($x2, $half_row)}] [expr {$y - 17.0}]]
+    }
+    set y [expr {$y - $row_pitch}]
+    incr index
+}
+set bank_bottom [expr {$y + $row_pitch / 2.0}]
+rect metal3 [expr {-$bank_half - 1.0}] $bank_bottom [expr {$bank_half + 1.0}] $bank_top
+foreach kind {centre cascode decouple snubber} {
+    lassign $sheet($kind) x1 y1 x2 y2
+    rect metal5 $x1 $y1 $x2 $y2
+}
+
+# vss straps from the bus down to the plane
+foreach x {20 45 70} {
+    foreach sign {1 -1} {
+        set x1 [expr {$sign * $x}]
+        set x2 [expr {$sign * ($x + 6.0)}]
+        rect metal4 $x1 $band $x2 $vss_bus_bottom
+        rect via3 $x1 [expr {$band + 0.5}] $x2 [expr {$bank_top - 0.5}]
+    }
+}
+
+# centre tap bypass
+lassign $sheet(centre) x1 y1 x2 y2
+lassign [pad $damp_bottom 1.6] px1 py1 px2 py2
+rect metal5 -0.8 $py1 0.8 $y1
+label_at centre_bypass metal5 -0.8 [expr {$y1 + 0.2}] 0.8 [expr {$y1 + 1.0}]
+
+# cascode gate lines down to their bypass, and the feed from vdd
+lassign $sheet(cascode) cx1 cy1 cx2 cy2
+foreach side {p n} sign {1 -1} {
+    lassign $gate_line($side) gx1 gx2
+    rect metal5 $gx1 $cy2 $gx2 $cascode_top
+}
+set feed_x [expr {$bank_half + 8.0}]
+set feed_y [expr {($cy1 + $cy2) / 2.0}]
+lassign [place_resistor cascode_feed cascode $feed_x $feed_y] hx hy rtop rbottom
+lassign [pad $rtop 1.2] x1 y1 x2 y2
+stack $x1 $y1 $x2 $y2 metal1 metal5
+rect metal5 $cx2 [expr {$y1 - 0.2}] [expr {$feed_x + 0.8}] [expr {$y2 + 0.4}]
+lassign [pad $rbottom 1.2] x1 y1 x2 y2
+stack $x1 $y1 $x2 $y2 metal1 metal5
+
+# vdd rails along the bank sides, and the snubber resistor drawn as two parallel halves under the bank
+lassign $sheet(decouple) dx1 dy1 dx2 dy2
+lassign $sheet(snubber) sx1 sy1 sx2 sy2
+set rail_inner [expr {$bank_half + 4.0}]
+set rail_outer [expr {$bank_half + 10.0}]
+set snubber_y [expr {$bank_bottom - 8.0}]
+set rail_bottom [expr {$snubber_y - 10.0}]
+rect metal5 [expr {$feed_x - 0.8}] $dy1 [expr {$feed_x + 0.8}] [expr {$y2}]
+foreach sign {1 -1} {
+    rect metal5 [expr {$sign * $dx2}] $dy1 [expr {$sign * $rail_outer}] $dy2
+    rect metal5 [expr {$sign * $rail_inner}] $dy1 [expr {$sign * $rail_outer}] $rail_bottom
+    lassign $resistor(snubber) cell w l
+    set sx [expr {$sign * ($w / 4.0 + 4.0)}]
+    lassign [place_resistor snubber_$sign snubber $sx $snubber_y 2] hx hy top bottom
+    lassign $top x1 y1 x2 y2
+    stack $x1 $y1 $x2 $y2 metal1 metal5
+    rect metal5 $x1 $y1 $x2 $sy2
+    lassign $bottom x1 y1 x2 y2
+    stack $x1 $y1 $x2 $y2 metal1 metal5
+    rect metal5 $x1 $rail_bottom $x2 $y2
+}
+rect metal5 [expr {-$rail_outer}] $rail_bottom $rail_outer [expr {$rail_bottom + 3.0}]
+label_at vdd metal5 -1 [expr {$dy2 + 2}] 1 [expr {$dy2 + 3}]
+label_at snubber metal5 -1 [expr {$sy2 + 2}] 1 [expr {$sy2 + 3}]
+
+select top cell
+file mkdir $root/build/gds
+gds write $root/build/gds/igd_core.gds
+quit -noprompt
