@@ -1,11 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := igd_driver igd_core igd_bias igd_enable
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function drive_hp drive_lp sparam quiescent peak
 PYTHON ?= python3
 
-.PHONY: all netlists tt test pytest signoff clean
+.PHONY: all netlists layout extract tt test pytest signoff clean
 
 all: tt
 
@@ -21,6 +22,23 @@ build/xschem/%.spice: xschem/%.sch
 build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice
 	@mkdir -p build/sch
 	cat $(NETLISTS) spice/igloo_drive.spice | sed -E 's/\<(igd_driver|igd_core|igd_bias|igd_enable|igloo_drive)\>/\1_sch/g' > $@
+
+layout: build/gds/igd_core.gds
+
+extract: build/extracted/igd_core.spice
+
+# Magic can exit 0 after a failed script, so each output is checked
+build/gds/igd_core.gds: layout/igd_core.tcl
+	@mkdir -p build && rm -f $@
+	$(MAGIC) layout/igd_core.tcl < /dev/null > build/igd_core_layout.log 2>&1 || { cat build/igd_core_layout.log; exit 1; }
+	@test -s $@ || { cat build/igd_core_layout.log; echo "no $@"; exit 1; }
+
+build/extracted/igd_core.spice: build/gds/igd_core.gds layout/extract.tcl layout/merge_fingers.py
+	@rm -f build/extracted/igd_core_fingers.spice $@
+	$(MAGIC) layout/extract.tcl < /dev/null > build/igd_core_extract.log 2>&1 || { cat build/igd_core_extract.log; exit 1; }
+	@grep -qi '^\.subckt igd_core gp gn ct_main outp outn vb_main vb_aux vdd vss$$' build/extracted/igd_core_fingers.spice \
+	  || { cat build/igd_core_extract.log; echo "no igd_core subcircuit with its ports in order"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/igd_core_fingers.spice $@
 
 tt: netlists
 	@status=0; for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || status=1; done; exit $$status
