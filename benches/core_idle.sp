@@ -1,0 +1,44 @@
+igd_core idle current of the main pair, core alone on T3
+.param aux_bias = 40u
+.include spice/transformers.spice
+.include benches/supply.spice
+xcore gp gn ct_main outp outn vb_main vb_aux vdd 0 igd_core
+
+* T3 with its tuning, pad and load as at the top level, with ammeters on its primary halves
+vsense_p t3_p outp 0
+vsense_n t3_n outn 0
+xt3 t3_p vdd t3_n rf_out 0 igd_xfmr_ct_se l1=1.41n l2=1.56n
+xtune_out rf_out 0 sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 mf=1
+cpad_out rf_out 0 0.2p
+rload rf_out 0 50
+
+* bias currents and gate feed
+ibias_main vsupply vb_main 400u
+rbias_main vsupply vb_main 10meg
+ibias_aux vsupply vb_aux {aux_bias}
+rbias_aux vsupply vb_aux 10meg
+vgate_p gp ct_main 0
+vgate_n gn ct_main 0
+
+* The supply file also feeds iref, which has no diode here, so a resistor sinks it.
+rref_load iref 0 10k
+
+* The drain ammeters carry both pairs. The auxiliary pair idles sub-threshold, about 3% of the
+* total at tt, so iq_main_ma is taken in a second run with the auxiliary bias current stopped,
+* and iq_drains_ma keeps the total with both biases.
+.control
+save time i(vsense_p) i(vsense_n)
+tran 20p 100n
+let drains = i(vsense_p) + i(vsense_n)
+meas tran both avg drains from=80n to=100n
+let iq_drains_ma = both * 1000
+print iq_drains_ma
+alterparam aux_bias = 0
+reset
+tran 20p 100n
+let drains = i(vsense_p) + i(vsense_n)
+meas tran main avg drains from=80n to=100n
+let iq_main_ma = main * 1000
+print iq_main_ma
+.endc
+.end
