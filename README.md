@@ -80,18 +80,21 @@ cascode.
 ## Use
 
 `make` netlists the schematics and runs every bench at the typical corner with `signoff sim`,
-printing its figures, and exits non-zero while any row is missed at that corner. `make test` runs
+printing its figures, and exits non-zero while any row is missed at that corner. `make layout`
+draws igd_core from layout/igd_core.tcl into build/gds/igd_core.gds, and `make extract` extracts it
+with Magic and merges each device's fingers into build/extracted/igd_core.spice. `make test` runs
 the pytest cases and then `signoff run` on every configuration in signoff/. `.ci/run` installs the
-Python packages, builds the netlists and calls `make test`.
+Python packages, builds the netlists, the layout and its extraction, and calls `make test`.
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy
-and pytest, and `signoff`, the sign-off command of this machine. The last line that `signoff run`
+The project needs ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy,
+scipy and pytest, and `signoff`, the sign-off command of this machine. The last line that `signoff run`
 prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list, signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics |
+| layout | the Magic script that draws igd_core, its extraction script and the finger merge |
 | spice | top level and transformers |
 | benches | ngspice decks, each run by signoff at every corner |
 | igloo | measurement code that reads the raw files of the benches, and the results table |
