@@ -197,8 +197,8 @@ foreach kind {main aux cascode replica_main replica_aux} {
 set straps {}
 
 # main and auxiliary units, two rows a side, with the replicas on the axis between them
-# Each side is point-symmetric about its own centre (main, aux over aux, main), so both devices
-# share one centroid, and the n side is the p side mirrored about x = 0.
+# Each side is point-symmetric about its own centre (aux, main over main, aux from the axis out),
+# so both devices share one centroid, and the n side is the p side mirrored about x = 0.
 set main_fingers [lindex $device(main) 3]
 set aux_fingers [lindex $device(aux) 3]
 set main_split [list [expr {($main_fingers + 1) / 2}] [expr {$main_fingers / 2}]]
