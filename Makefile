@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function drive_hp drive_lp sparam quiescent peak
 PYTHON ?= python3
 
-.PHONY: all netlists layout extract tt test pytest signoff load-pull clean
+.PHONY: all netlists layout extract figures tt test pytest signoff load-pull clean
 
 all: tt
 
@@ -39,6 +39,10 @@ build/extracted/igd_core.spice: build/gds/igd_core.gds layout/extract.tcl layout
 	@grep -qi '^\.subckt igd_core gp gn ct_main outp outn vb_main vb_aux vdd vss$$' build/extracted/igd_core_fingers.spice \
 	  || { cat build/igd_core_extract.log; echo "no igd_core subcircuit with its ports in order"; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/igd_core_fingers.spice $@
+
+# the committed plot of the layout is made here, with KLayout's Python
+figures: build/gds/igd_core.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/igd_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/figures/igd_core_layout.png
 
 tt: netlists
 	@status=0; for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || status=1; done; exit $$status
