@@ -12,7 +12,7 @@ from igloo.report import values
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/igloo_drive.toml"
-POINT = ["--corner", "ss", "--at", "vdd=1.35", "--at", "temp=85"]
+POINT = ["--schematic", "--corner", "ss", "--at", "vdd=1.35", "--at", "temp=85"]
 ROWS = {"drive_hp": ("pout_hp", "pae_hp"), "drive_lp": ("pout_lp", "pae_lp")}
 PRIMARY = (r"(xt3 .* igd_xfmr_ct_se l1=)(\S+)( )", "spice/igloo_drive.spice")
 AUXILIARY = (r"(name=Maux_[pn] L=0\.15 W=)(\d+)( nf=)(\d+)", "xschem/igd_core.sch")
