@@ -70,11 +70,24 @@ proc place {name cell x y args} {
     return [list [expr {$fx2 / 200.0}] [expr {$fy2 / 200.0}]]
 }
 
-proc ring_half {cell w l fingers} {
-    set half [place scratch $cell -500 -500 w $w l $l nf $fingers]
+proc half_size {cell args} {
+    set half [place scratch $cell -500 -500 {*}$args]
     select cell scratch
     delete
     return $half
+}
+
+proc ring_half {cell w l fingers args} {
+    return [half_size $cell w $w l $l nf $fingers {*}$args]
+}
+
+proc drawn_height {cell args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell scratch {*}$args
+    select cell scratch
+    lassign [box values] x1 y1 x2 y2
+    delete
+    return [expr {($y2 - $y1) / 200.0}]
 }
 
 # a multi-finger unit with its own fingers wired
@@ -127,6 +140,36 @@ proc transistor {name kind fingers x y drain source {tie 0}} {
         }
     }
     return [list $hx $hy [expr {$x - $reach}] [expr {$x + $reach}] $first $last]
+}
+
+# a cascode row with its gate contacted on the source edge only
+# Drains face up when up is 1. Each drain stripe's met1 runs on over the ring into the drain strap,
+# and each source stripe rises in met2 from its end over the gate bar into the source strap, so
+# that no drain metal meets source or gate metal over the device.
+proc cascode_row {name fingers x y up drain_reach source_reach gate_reach} {
+    global device pitch cascode_trim
+    lassign $device(cascode) cell w l
+    set sign [expr {$up ? 1 : -1}]
+    set side [expr {$x > 0 ? 1 : -1}]
+    set contacts [expr {$up ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    lassign [place $name $cell $x [expr {$y - $sign * $cascode_trim}] w $w l $l nf $fingers {*}$contacts] hx hy
+    set p $pitch(cascode)
+    set h [expr {$w / 2.0}]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set drain_edge [expr {$y + $sign * $h}]
+    set source_edge [expr {$y - $sign * $h}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$first + $i * $p}]
+        set outer [expr {$x > 0 ? $fingers - $i : $i}]
+        if {$outer % 2 == 0} {
+            rect via1 [expr {$xs - 0.13}] $source_edge [expr {$xs + 0.13}] [expr {$source_edge + $sign * 0.4}]
+            rect metal2 [expr {$xs - 0.13}] $source_edge [expr {$xs + 0.13}] $source_reach
+        } else {
+            rect metal1 [expr {$xs - 0.115}] $drain_edge [expr {$xs + 0.115}] $drain_reach
+        }
+    }
+    rect metal1 [expr {$x - $side * ($hx - 0.3)}] [expr {$source_edge - $sign * 0.16}] \
+        $gate_reach [expr {$source_edge - $sign * 0.39}]
 }
 
 # a riser, given by its left edge, carried to a met3 line
@@ -265,59 +308,115 @@ foreach sign {1 -1} {
         [expr {$vb_aux_top - 0.1}] metal3 metal5
 }
 
-# cascode stacks above the main block
+# cascode rows above the main block, mirrored in pairs so that like straps face each other
+# Drains leave at the inner end of the rows through a bus that widens with its current, and
+# sources and the gate leave at the outer end, so that no drain metal crosses source or gate metal.
+# The source bus clears the auxiliary coupling MIM, whose top plate is on met4.
 lassign $device(cascode) cell w l fingers
-lassign [ring_half $cell $w $l [expr {$fingers / $cascode_rows}]] cascode_half cascode_ring
-set cascode_pitch [expr {2 * $cascode_ring + 0.6}]
-set source_bus_bottom [expr {$channel_top + 2.0}]
+set row_fingers [expr {($fingers + $cascode_rows - 1) / $cascode_rows}]
+lassign [ring_half $cell $w $l $row_fingers] cascode_half cascode_ring
+set cascode_trim [expr {([drawn_height $cell w $w l $l nf $row_fingers] \
+    - [drawn_height $cell w $w l $l nf $row_fingers topc 0]) / 2.0}]
+set mim_half [lindex [half_size sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1] 1]
+set source_bus_bottom [expr {max($channel_top + 2.0, $channel_mid + $mim_half + 1.5)}]
 set source_bus_top [expr {$source_bus_bottom + 8.0}]
-set cascode_first [expr {$source_bus_top + 2.0 + $cascode_ring}]
-set cascode_width [expr {$cascode_half + 0.9}]
-set cascode_x [expr {$block_inner - 0.5 + $cascode_width}]
-foreach side {p n} sign {1 -1} {
-    for {set row 0} {$row < $cascode_rows} {incr row} {
-        set row_fingers [expr {($row + 1) * $fingers / $cascode_rows - $row * $fingers / $cascode_rows}]
-        set y [expr {$cascode_first + $row * $cascode_pitch}]
-        set unit [transistor cascode_${side}_$row cascode $row_fingers [expr {$sign * $cascode_x}] $y out$side source_$side]
-    }
-    lassign $unit hx hy left right
-    set cascode_top [expr {$y + $cascode_ring}]
-    set cascode_bottom [expr {$cascode_first - $cascode_ring}]
-    foreach x1 [list $left [expr {$right - 0.4}]] {
-        rect metal2 $x1 [expr {$cascode_bottom - 0.3}] [expr {$x1 + 0.4}] [expr {$cascode_top + 0.3}]
-    }
-    set gate_outer [expr {$sign * ($cascode_x + $cascode_width)}]
-    set gate_line($side) [list [expr {$gate_outer - $sign * 0.4}] [expr {$gate_outer + $sign * 1.6}]]
-    lassign $gate_line($side) gx1 gx2
-    stack $gx1 [expr {$cascode_top - 2.0}] $gx2 $cascode_top metal2 metal5
-}
-set cascode_inner [expr {$cascode_x - $cascode_width}]
-foreach y [list [expr {$cascode_bottom + 0.2}] [expr {($cascode_bottom + $cascode_top) / 2.0}] [expr {$cascode_top - 0.6}]] {
-    rect metal2 [expr {-$cascode_inner - 0.4}] $y [expr {$cascode_inner + 0.4}] [expr {$y + 0.4}]
-}
-label_at cascode_gate metal2 -1 $y 1 [expr {$y + 0.4}]
+set drain_bus_edge 10.0
+set cascode_x [expr {$drain_bus_edge + 2.0 + $cascode_half}]
+set gate_x [expr {$cascode_x + $cascode_half + 1.2}]
+set source_bus_inner [expr {$gate_x + 1.8}]
+set source_bus_outer [expr {$source_bus_inner + 7.2}]
+set strap_width 2.1
+set edge_strap_width 1.1
+set drain_clearance 1.05
+set source_clearance 1.36
 
-# buses and met4 columns
-set outer_edge [expr {max($block_outer, $cascode_x + $cascode_width - 0.9)}]
-set output_bus_bottom [expr {$cascode_top + 1.5}]
-set output_bus_top [expr {$output_bus_bottom + 8.0}]
+# rows and straps from the bottom up
+set h [expr {$w / 2.0}]
+set y [expr {$source_bus_top + 1.5}]
+set source_straps [list [list $y [expr {$y + $edge_strap_width}]]]
+set drain_straps {}
+set edge [expr {$y + $edge_strap_width + $source_clearance}]
+set rows {}
+for {set row 0} {$row < $cascode_rows} {incr row} {
+    set up [expr {$row % 2 == 0}]
+    set centre [expr {$edge + $h}]
+    set edge [expr {$edge + $w}]
+    set last [expr {$row == $cascode_rows - 1}]
+    set width [expr {$last ? $edge_strap_width : $strap_width}]
+    if {$up} {
+        set a [expr {$edge + $drain_clearance}]
+        lappend drain_straps [list $a [expr {$a + $width}]]
+        set edge [expr {$a + $width + $drain_clearance}]
+        set drain_reach [expr {$a + $width / 2.0}]
+        lassign [lindex $source_straps end] below_a below_b
+        set source_reach [expr {($below_a + $below_b) / 2.0}]
+    } else {
+        set a [expr {$edge + $source_clearance}]
+        lappend source_straps [list $a [expr {$a + $width}]]
+        set edge [expr {$a + $width + $source_clearance}]
+        lassign [lindex $drain_straps end] below_a below_b
+        set drain_reach [expr {($below_a + $below_b) / 2.0}]
+        set source_reach [expr {$a + $width / 2.0}]
+    }
+    set count [expr {($row + 1) * $fingers / $cascode_rows - $row * $fingers / $cascode_rows}]
+    lappend rows [list $row $count $centre $up $drain_reach $source_reach]
+}
+set cascode_bottom [lindex $source_straps 0 0]
+set cascode_top [expr {max([lindex $source_straps end 1], [lindex $drain_straps end 1])}]
+set gate_bottom [expr {[lindex $rows 0 2] - $h - 0.39}]
+set gate_top [expr {$cascode_top + 2.5}]
+set strap_inner [expr {$cascode_x - $cascode_half + 0.3}]
+set strap_outer [expr {$cascode_x + $cascode_half - 0.9}]
+
+foreach side {p n} sign {1 -1} {
+    foreach row $rows {
+        lassign $row index count centre up drain_reach source_reach
+        cascode_row cascode_${side}_$index $count [expr {$sign * $cascode_x}] $centre $up \
+            $drain_reach $source_reach [expr {$sign * ($gate_x + 0.5)}]
+    }
+
+    # drain straps into a bus on met4 and met5 whose width follows the current it has collected
+    set taken 0
+    foreach strap $drain_straps next [lrange $drain_straps 1 end] {
+        lassign $strap a b
+        stack [expr {$sign * ($drain_bus_edge - 2.0)}] $a [expr {$sign * $strap_outer}] $b metal1 metal3
+        rect via3 [expr {$sign * ($drain_bus_edge - 1.94)}] [expr {$a + 0.06}] \
+            [expr {$sign * ($drain_bus_edge - 0.06)}] [expr {$b - 0.06}]
+        incr taken
+        set width [expr {max($strap_width, 7.0 * $taken / [llength $drain_straps])}]
+        set reach [expr {$next eq "" ? $cascode_top + 3.0 : [lindex $next 0]}]
+        stack [expr {$sign * ($drain_bus_edge - $width)}] $a [expr {$sign * $drain_bus_edge}] $reach metal4 metal5
+    }
+    label_at out$side metal4 [expr {$sign * ($drain_bus_edge - 5.0)}] [expr {$cascode_top + 1.0}] \
+        [expr {$sign * ($drain_bus_edge - 2.0)}] [expr {$cascode_top + 2.5}]
+
+    # source straps into the outer bus, which runs down to the bus over the main block
+    foreach strap $source_straps {
+        lassign $strap a b
+        stack [expr {$sign * $strap_inner}] $a [expr {$sign * ($source_bus_outer - 0.2)}] $b metal2 metal3
+        rect via3 [expr {$sign * ($source_bus_inner + 0.06)}] [expr {$a + 0.06}] \
+            [expr {$sign * ($source_bus_outer - 0.26)}] [expr {$b - 0.06}]
+    }
+    rect metal4 [expr {$sign * $source_bus_inner}] $source_bus_bottom [expr {$sign * $source_bus_outer}] $cascode_top
+    rect metal4 [expr {$sign * $block_inner}] $source_bus_bottom [expr {$sign * $source_bus_outer}] $source_bus_top
+
+    # gate riser at the outer end, up to its met5 line
+    rect metal1 [expr {$sign * ($gate_x - 0.5)}] $gate_bottom [expr {$sign * ($gate_x + 0.5)}] $gate_top
+    set gate_line($side) [list [expr {$sign * ($gate_x - 0.8)}] [expr {$sign * ($gate_x + 0.8)}]]
+    lassign $gate_line($side) gx1 gx2
+    stack $gx1 [expr {$gate_top - 2.0}] $gx2 $gate_top metal1 metal5
+}
+label_at cascode_gate metal1 [expr {$gate_x - 0.5}] [expr {$gate_top - 1.5}] [expr {$gate_x + 0.5}] [expr {$gate_top - 0.5}]
+
+# buses and met4 columns over the main block
 set vss_bus_top [expr {$channel_bottom - 2.0}]
 set vss_bus_bottom [expr {$vss_bus_top - 8.0}]
 set main_top [expr {$row_top + $aux_half}]
 set main_bottom [expr {$row_bottom - $aux_half}]
 foreach side {p n} sign {1 -1} {
-    set inner [expr {$sign * ($cascode_inner + 0.9)}]
-    set outer [expr {$sign * ($cascode_x + $cascode_width - 0.9)}]
-    rect metal4 $inner $output_bus_bottom $outer $output_bus_top
-    rect metal4 [expr {$sign * $block_inner}] $source_bus_bottom [expr {$sign * ($outer_edge - 0.9)}] $source_bus_top
-    set x1 [expr {min($inner, $outer)}]
-    set x2 [expr {max($inner, $outer)}]
-    columns $x1 $x2 [expr {$cascode_bottom + 0.5}] [expr {$cascode_top - 0.5}] \
-        out$side $output_bus_bottom source_$side $source_bus_top
     set x1 [expr {$sign > 0 ? $block_inner : -$block_end(n)}]
     set x2 [expr {$sign > 0 ? $block_end(p) : -$block_inner}]
     columns $x1 $x2 $main_bottom $main_top source_$side $source_bus_bottom vss $vss_bus_top
-    label_at out$side metal4 [expr {$sign * 30}] $output_bus_bottom [expr {$sign * 32}] $output_bus_top
     label_at source_$side metal4 [expr {$sign * 30}] $source_bus_bottom [expr {$sign * 32}] $source_bus_top
 }
 rect metal4 [expr {-$block_outer}] $vss_bus_bottom $block_outer $vss_bus_top
@@ -444,7 +543,7 @@ label_at centre_bypass metal5 -0.8 [expr {$y1 + 0.2}] 0.8 [expr {$y1 + 1.0}]
 lassign $sheet(cascode) cx1 cy1 cx2 cy2
 foreach side {p n} sign {1 -1} {
     lassign $gate_line($side) gx1 gx2
-    rect metal5 $gx1 $cy2 $gx2 $cascode_top
+    rect metal5 $gx1 $cy2 $gx2 $gate_top
 }
 set feed_x [expr {$bank_half + 8.0}]
 set feed_y [expr {($cy1 + $cy2) / 2.0}]
