@@ -92,7 +92,8 @@ proc drawn_height {cell args} {
 
 # a multi-finger unit with its own fingers wired
 # Even stripes counted from the outer end are sources and odd ones drains, so that the p side is
-# the mirror image of the n side. Drains get the upper met3 strap and sources the lower one.
+# the mirror image of the n side. Drains get the upper met3 strap and sources the lower one, and
+# each stripe's met2 runs under its own strap only, so that neighbouring stripes never face on met2.
 # Sources tied to the guard ring also give the substrate its ground.
 proc transistor {name kind fingers x y drain source {tie 0}} {
     global device pitch straps
@@ -111,9 +112,9 @@ proc transistor {name kind fingers x y drain source {tie 0}} {
     for {set i 0} {$i <= $fingers} {incr i} {
         set xs [expr {$first + $i * $p}]
         set outer [expr {$x > 0 ? $fingers - $i : $i}]
-        rect metal2 [expr {$xs - 0.13}] [expr {$y - $h}] [expr {$xs + 0.13}] [expr {$y + $h}]
-        rect via1 [expr {$xs - 0.13}] [expr {$y - $h + 0.05}] [expr {$xs + 0.13}] [expr {$y + $h - 0.05}]
         if {$outer % 2 == 0} {
+            rect metal2 [expr {$xs - 0.13}] [expr {$y - $h}] [expr {$xs + 0.13}] [expr {$y - 0.2}]
+            rect via1 [expr {$xs - 0.13}] [expr {$y - $h + 0.15}] [expr {$xs + 0.13}] [expr {$y - 0.25}]
             rect via2 [expr {$xs - 0.14}] [expr {$y - $h + 0.1}] [expr {$xs + 0.14}] [expr {$y - 0.3}]
             if {$tie} {
                 rect metal2 [expr {$xs - 0.13}] [expr {$y - $hy}] [expr {$xs + 0.13}] [expr {$y - $h + 0.1}]
@@ -122,6 +123,8 @@ proc transistor {name kind fingers x y drain source {tie 0}} {
                 rect via1 [expr {$xs - 0.13}] [expr {$y - $hy - 0.13}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.13}]
             }
         } else {
+            rect metal2 [expr {$xs - 0.13}] [expr {$y + 0.2}] [expr {$xs + 0.13}] [expr {$y + $h}]
+            rect via1 [expr {$xs - 0.13}] [expr {$y + 0.25}] [expr {$xs + 0.13}] [expr {$y + $h - 0.15}]
             rect via2 [expr {$xs - 0.14}] [expr {$y + 0.3}] [expr {$xs + 0.14}] [expr {$y + $h - 0.1}]
         }
     }
