@@ -328,7 +328,8 @@ set cascode_x [expr {$drain_bus_edge + 2.0 + $cascode_half}]
 set gate_x [expr {$cascode_x + $cascode_half + 1.2}]
 set source_bus_inner [expr {$gate_x + 1.8}]
 set source_bus_outer [expr {$source_bus_inner + 7.2}]
-set strap_width 2.1
+set drain_strap_width 1.4
+set source_strap_width 1.4
 set edge_strap_width 1.1
 set drain_clearance 1.05
 set source_clearance 1.36
@@ -345,8 +346,8 @@ for {set row 0} {$row < $cascode_rows} {incr row} {
     set centre [expr {$edge + $h}]
     set edge [expr {$edge + $w}]
     set last [expr {$row == $cascode_rows - 1}]
-    set width [expr {$last ? $edge_strap_width : $strap_width}]
     if {$up} {
+        set width [expr {$last ? $edge_strap_width : $drain_strap_width}]
         set a [expr {$edge + $drain_clearance}]
         lappend drain_straps [list $a [expr {$a + $width}]]
         set edge [expr {$a + $width + $drain_clearance}]
@@ -354,6 +355,7 @@ for {set row 0} {$row < $cascode_rows} {incr row} {
         lassign [lindex $source_straps end] below_a below_b
         set source_reach [expr {($below_a + $below_b) / 2.0}]
     } else {
+        set width [expr {$last ? $edge_strap_width : $source_strap_width}]
         set a [expr {$edge + $source_clearance}]
         lappend source_straps [list $a [expr {$a + $width}]]
         set edge [expr {$a + $width + $source_clearance}]
@@ -386,21 +388,28 @@ foreach side {p n} sign {1 -1} {
         rect via3 [expr {$sign * ($drain_bus_edge - 1.94)}] [expr {$a + 0.06}] \
             [expr {$sign * ($drain_bus_edge - 0.06)}] [expr {$b - 0.06}]
         incr taken
-        set width [expr {max($strap_width, 7.0 * $taken / [llength $drain_straps])}]
+        set width [expr {max(2.1, 7.0 * $taken / [llength $drain_straps])}]
         set reach [expr {$next eq "" ? $cascode_top + 3.0 : [lindex $next 0]}]
         stack [expr {$sign * ($drain_bus_edge - $width)}] $a [expr {$sign * $drain_bus_edge}] $reach metal4 metal5
     }
     label_at out$side metal4 [expr {$sign * ($drain_bus_edge - 5.0)}] [expr {$cascode_top + 1.0}] \
         [expr {$sign * ($drain_bus_edge - 2.0)}] [expr {$cascode_top + 2.5}]
 
-    # source straps into the outer bus, which runs down to the bus over the main block
-    foreach strap $source_straps {
+    # source straps into the outer bus, which widens on its way down to the bus over the main block
+    set taken 0
+    set index [llength $source_straps]
+    foreach strap [lreverse $source_straps] {
+        incr index -1
         lassign $strap a b
+        incr taken [expr {$index == 0 || $index == [llength $source_straps] - 1 ? 1 : 2}]
+        set width [expr {max(1.6, ($source_bus_outer - $source_bus_inner) * $taken / $cascode_rows)}]
+        set inner [expr {$source_bus_outer - $width}]
         stack [expr {$sign * $strap_inner}] $a [expr {$sign * ($source_bus_outer - 0.2)}] $b metal2 metal3
-        rect via3 [expr {$sign * ($source_bus_inner + 0.06)}] [expr {$a + 0.06}] \
+        rect via3 [expr {$sign * ($inner + 0.06)}] [expr {$a + 0.06}] \
             [expr {$sign * ($source_bus_outer - 0.26)}] [expr {$b - 0.06}]
+        set reach [expr {$index == 0 ? $source_bus_bottom : [lindex $source_straps [expr {$index - 1}] 0]}]
+        rect metal4 [expr {$sign * $inner}] $reach [expr {$sign * $source_bus_outer}] $b
     }
-    rect metal4 [expr {$sign * $source_bus_inner}] $source_bus_bottom [expr {$sign * $source_bus_outer}] $cascode_top
     rect metal4 [expr {$sign * $block_inner}] $source_bus_bottom [expr {$sign * $source_bus_outer}] $source_bus_top
 
     # gate riser at the outer end, up to its met5 line
