@@ -19,7 +19,9 @@ set bank_columns 12
 
 # A wire that carries a side's whole 100 mA peak is sized to the kit's rms limit at 90 C, 6.1 mA/um
 # on met1 and met2 and 14.9 mA/um on met3 and met4. It keeps at least 17 um of met1 or met2 in
-# parallel, or 7 um of met3 or met4, as the 8 um buses and the met4 columns do.
+# parallel, or 7 um of met3 or met4, as the 8 um buses and the met4 columns do. A wire that carries
+# part of it is sized in proportion, so a cascode strap, which carries two rows of sixteen, keeps at
+# least 0.9 um of met3, and the cascode buses widen with the rows that they have collected.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 load igd_core
@@ -155,7 +157,7 @@ proc cascode_row {name fingers x y up drain_reach source_reach gate_reach} {
     set sign [expr {$up ? 1 : -1}]
     set side [expr {$x > 0 ? 1 : -1}]
     set contacts [expr {$up ? {topc 0 botc 1} : {topc 1 botc 0}}]
-    lassign [place $name $cell $x [expr {$y - $sign * $cascode_trim}] w $w l $l nf $fingers {*}$contacts] hx hy
+    set hx [lindex [place $name $cell $x [expr {$y - $sign * $cascode_trim}] w $w l $l nf $fingers {*}$contacts] 0]
     set p $pitch(cascode)
     set h [expr {$w / 2.0}]
     set first [expr {$x - $fingers * $p / 2.0}]
@@ -317,7 +319,7 @@ foreach sign {1 -1} {
 # The source bus clears the auxiliary coupling MIM, whose top plate is on met4.
 lassign $device(cascode) cell w l fingers
 set row_fingers [expr {($fingers + $cascode_rows - 1) / $cascode_rows}]
-lassign [ring_half $cell $w $l $row_fingers] cascode_half cascode_ring
+set cascode_half [lindex [ring_half $cell $w $l $row_fingers] 0]
 set cascode_trim [expr {([drawn_height $cell w $w l $l nf $row_fingers] \
     - [drawn_height $cell w $w l $l nf $row_fingers topc 0]) / 2.0}]
 set mim_half [lindex [half_size sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1] 1]
@@ -366,7 +368,6 @@ for {set row 0} {$row < $cascode_rows} {incr row} {
     set count [expr {($row + 1) * $fingers / $cascode_rows - $row * $fingers / $cascode_rows}]
     lappend rows [list $row $count $centre $up $drain_reach $source_reach]
 }
-set cascode_bottom [lindex $source_straps 0 0]
 set cascode_top [expr {max([lindex $source_straps end 1], [lindex $drain_straps end 1])}]
 set gate_bottom [expr {[lindex $rows 0 2] - $h - 0.39}]
 set gate_top [expr {$cascode_top + 2.5}]
