@@ -118,3 +118,19 @@ resistor at 9.6 ohm, and the trap grew to five MIM units to keep the common-mode
 under 6.5 ohm at the low cap corner (5.9 ohm at ff in ``signoff sim signoff/igloo_drive.toml cmz
 --corner ff``). An 8 ohm resistor gave 6.7 ohm there, because res_generic_po runs low at that
 corner and loads the trap.
+
+Cascode drains loaded by their own wiring
+-----------------------------------------
+
+The first drawn core cost the amplifier 0.5 dB and 3 % of PAE. At ss, 1.35 V, 85 C in high-power
+mode, ``signoff sim signoff/igloo_drive.toml drive_hp --corner ss --at vdd=1.35 --at temp=85`` gave
+14.17 dBm and 20.6 % on the extracted core against 14.65 dBm and 23.7 % with ``--schematic``. The
+merged extracted netlist held 2.25 pF from each cascode drain to its source, which is a low-impedance
+node, so the drains carried about 2.3 pF more than the schematic and T3 could no longer be terminated
+at the load that the load-pull chose. Each finger row had its drain and source straps side by side
+over the device, every finger's met2 ran under both straps, and the met4 columns of the two nets
+alternated across every row. The rows now collect drains and sources on opposite edges, outside the
+active area, mirrored in pairs so that like straps face each other, and the drain and source buses
+leave at opposite ends of the array and never cross. The drain-to-source wiring fell to 0.80 pF a
+side, of which 0.74 pF belongs to the kit generator's own finger metal, and the same run gave
+14.84 dBm and 23.6 %.
