@@ -4,12 +4,12 @@
 
 * input pad and balun
 cpad_in rf_in vss 0.2p
-xt1 rf_in vss gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=4.8n l2=16n
+xt1 rf_in vss gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.1n l2=8.5n
 
 * driver and interstage
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv en_b vdd vss igd_driver
 vsense_drv vd_drv t2_ct 0
-xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=7.3n l2=5.9n
+xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=5.1n l2=5.3n
 
 * power stage
 xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core

@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 520 100 0 0 {name=l12 lab=vdd}
 T {20 units, 80 uA} 540 30 0 0 0.2 0.2 {}
 T {L is 0.5 um because this kit's pfet threshold climbs with length,
 and M2 must stay saturated under this diode at 1.35 V and -40 C} 540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M4 L=0.5 W=8 nf=2 mult=50
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M4 L=0.5 W=8 nf=2 mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l14 lab=pmos_gate}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l15 lab=mirror_drv}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l16 lab=vdd}
-T {50 units, ib_drv 200 uA} 840 30 0 0 0.2 0.2 {}
+T {64 units, ib_drv 256 uA} 840 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M5 L=0.5 W=8 nf=2 mult=100
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 520 330 0 0 {name=l27 lab=pmos_gate}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l28 lab=vdd}
 T {always on, 20 units; M3 takes its gate below it,
 so the diode sees the same drain voltage as the outputs behind their switches} 540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M8 L=0.25 W=2 nf=1 mult=50
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M8 L=0.25 W=2 nf=1 mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l29 lab=mirror_drv}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l30 lab=en_b}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l31 lab=ib_drv}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l32 lab=vdd}
-T {50 units, mult follows M4; 0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
+T {64 units, mult follows M4; 0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M9 L=0.25 W=2 nf=1 mult=100
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -15,7 +15,7 @@ C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=en_b}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vss}
 T {driver pair} 260 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=81 nf=18 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=153 nf=34 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=dp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
-T {18 x 4.5 um, 2 mA at 0.82 V gate} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=81 nf=18 mult=1
+T {34 x 4.5 um, about 2.9 mA at 0.78 V gate; the gain at 1.35 V and 85 C needs this width with T1 near unit step-up} 240 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=153 nf=34 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
 T {as M1, its own instance for mismatch} 540 60 0 0 0.2 0.2 {}
 T {bias} 860 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=9 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=18 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l9 lab=vb_drv}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vb_drv}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
-T {two 4.5 um fingers, 1:9 of a driver device, so 200 uA charges the centre tap in about 10 ns} 840 60 0 0 0.2 0.2 {}
+T {four 4.5 um fingers, 1:8.5 of a driver device, so 256 uA charges the centre tap in about 10 ns} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=0.69 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=vb_drv}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=ct_drv}
@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l18 lab=ct_bypass}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l19 lab=vss}
 T {1.8 pF, common-mode ground at the centre tap} 1630 -10 0 0 0.2 0.2 {}
 T {drain feed} 260 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l21 lab=vd_drv}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=vss}
-T {6 x 356 ohm in parallel, drains idle at 1.25 V and keep 1 V of swing as the class AB current rises} 330 290 0 0 0.2 0.2 {}
+T {8 x 356 ohm in parallel, drains settle near 0.95 V at ff, 1.65 V and 6 dBm, so they clip before the main gates reach 1.95 V} 330 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 300 0 0 {name=R4 W=2 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l23 lab=vd_drv}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l24 lab=vd_bypass}
@@ -89,32 +89,32 @@ C {devices/lab_pin.sym} 700 270 0 0 {name=l25 lab=vd_bypass}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l26 lab=vss}
 T {7.3 pF, holds the tap through a 2 mA current step} 730 290 0 0 0.2 0.2 {}
 T {neutralisation and tuning} 860 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.15 L=4.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l27 lab=dp}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l28 lab=gn}
-T {20 fF, the driver's gate-drain capacitance} 930 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {37 fF, the driver's gate-drain capacitance} 930 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.15 L=4.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l29 lab=dn}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l30 lab=gp}
 T {as C3} 1130 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l32 lab=gn}
-T {320 fF across the secondary, its lower stagger peak} 1330 290 0 0 0.2 0.2 {}
+T {300 fF across the secondary, tunes T1 with the gate capacitance} 1330 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=1.41 L=7.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l33 lab=gp}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l35 lab=vss}
 T {2 k, loaded Q of the gate tank and the gate swing at full drive} 1530 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l36 lab=dp}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l37 lab=dn}
-T {33 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=7.8 model=res_high_po spiceprefix=X mult=1}
+T {53 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=4.65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l38 lab=dp}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l40 lab=vss}
-T {500 ohm, flattens the interstage pair} 1930 290 0 0 0.2 0.2 {}
+T {336 ohm, lowers the interstage Q so that the cap corners stay within the flatness row} 1930 290 0 0 0.2 0.2 {}
 T {gate short} 260 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
