@@ -75,19 +75,19 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l18 lab=ct_bypass}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l19 lab=vss}
 T {1.8 pF, common-mode ground at the centre tap} 1630 -10 0 0 0.2 0.2 {}
 T {drain feed} 260 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l21 lab=vd_drv}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=vss}
-T {8 x 356 ohm in parallel, drains settle near 0.95 V at ff, 1.65 V and 6 dBm, so they clip before the main gates reach 1.95 V} 330 290 0 0 0.2 0.2 {}
+T {7 x 356 ohm in parallel; the drop grows with the class AB current, so at 1.65 V and 6 dBm the drains clip before the main gates reach 1.95 V} 330 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 300 0 0 {name=R4 W=2 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l23 lab=vd_drv}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l24 lab=vd_bypass}
-T {24 ohm, near the 20 ohm of the tap ringing at 1.1 GHz} 530 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+T {24 ohm, damps the ring of the tap with C2} 530 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l25 lab=vd_bypass}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l26 lab=vss}
-T {7.3 pF, holds the tap through a 2 mA current step} 730 290 0 0 0.2 0.2 {}
+T {14.6 pF, holds the tap while the drive current stops at the disable edge} 730 290 0 0 0.2 0.2 {}
 T {neutralisation and tuning} 860 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.15 L=4.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l27 lab=dp}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1900 330 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l40 lab=vss}
 T {336 ohm, lowers the interstage Q so that the cap corners stay within the flatness row} 1930 290 0 0 0.2 0.2 {}
 T {gate short} 260 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=40 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -130,9 +130,9 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l41 lab=gp}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l42 lab=short_gate}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=ct_drv}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l44 lab=vss}
-T {8 x 5 um, about 20 ohm to the bypassed tap} 240 660 0 0 0.2 0.2 {}
+T {24 x 5 um, about 7 ohm to the bypassed tap, against the lower-impedance T1 secondary} 240 660 0 0 0.2 0.2 {}
 T {each gate is shorted to the centre tap, not to the other gate, so that an open switch sees one side's swing} 240 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M8 L=0.15 W=40 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M8 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 420 600 0 0 {name=l71 lab=short_gate}
 C {devices/lab_pin.sym} 460 630 0 0 {name=l72 lab=ct_drv}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l73 lab=vss}
 T {as M4} 400 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M5 L=0.15 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l46 lab=en_inverted}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l47 lab=short_gate}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l48 lab=vdd}
-T {2 um, closes the short within a nanosecond} 540 660 0 0 0.2 0.2 {}
+T {16 um, charges C7 and closes the short within a nanosecond of the disable edge} 540 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R7 W=0.35 L=17.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l49 lab=short_gate}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l50 lab=en_b}
