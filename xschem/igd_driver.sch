@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=dp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
-T {34 x 4.5 um, about 2.9 mA at 0.78 V gate; the gain at 1.35 V and 85 C needs this width with T1 near unit step-up} 240 60 0 0 0.2 0.2 {}
+T {34 x 4.5 um, about 2.7 mA at 0.8 V gate; the gain at 1.35 V and 85 C needs this width once T1's step-up is cut to 1.2} 240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=153 nf=34 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l9 lab=vb_drv}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vb_drv}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
-T {four 4.5 um fingers, 1:8.5 of a driver device, so 256 uA charges the centre tap in about 10 ns} 840 60 0 0 0.2 0.2 {}
+T {four 4.5 um fingers, 1:8.5 of a driver device; 256 uA sets about 5.8 mA of driver idle at 1.65 V, 85 C} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=0.69 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=vb_drv}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=ct_drv}
