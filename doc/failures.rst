@@ -71,8 +71,8 @@ density, and the diode branch of the pfet mirror went to 80 uA so that its gate,
 250 units, recovers quickly. The same figure then read -47.7 dBV in
 ``signoff sim signoff/igloo_drive.toml drive_lp --corner ss`` at that corner.
 
-Driver overstress at 6 dBm, open
---------------------------------
+Driver overstress at 6 dBm
+--------------------------
 
 The whole run gives vmax_1v8 = 2.55 V at ff, 1.65 V, -40 C against the 1.95 V limit, on the drain and
 source of a driver device. Split by the states of the peak bench at that corner, the largest
@@ -81,5 +81,71 @@ steady low- and high-power operation and 2.38 V through the disable edge. Its ga
 reaches 2.04 V. The cause is the drive level. T1 steps 6 dBm up to about 1.2 V a side at the driver
 gates at ff, where the gain is about 6 dB above tt, and the drains then swing by about 1.2 V around
 1.3 V. The gate short and its delayed release keep the disabled state and the enable edge below steady
-operation. The disable edge adds about 0.08 V as the drain feed rings when the current stops. No fix
-is in the design yet, and vpeak_1v8 stays on the pending list.
+operation. The disable edge adds about 0.08 V as the drain feed rings when the current stops. The
+entries that follow describe the fix.
+
+Interstage detuned by the wider main pair
+-----------------------------------------
+
+After the main pair went to 2 x 900 um, ``signoff sim signoff/igloo_drive.toml sparam --corner tt``
+gave flat_hp from 5.58 to 5.95 dB and flat_lp from 5.03 to 5.43 dB over the four supply and
+temperature points, against the 3 dB limit. A scratch .ac of the schematic at tt, 1.5 V, 27 C showed
+S21 peaking near 2.29 GHz, and with a test current across the main gates in place of T2 it put their
+load at 0.79 pF and 913 ohm differential in high-power mode, so T2's secondary now resonated low. T1
+and T2 were re-tuned together with the driver by a bounded search on a scratch copy of the netlists,
+run at tt, 1.5 V, 27 C, at ss, 1.35 V, 85 C and at ff, 1.65 V, -40 C. The search weighed gain and
+flatness against the main-gate swing that each milliampere of driver current buys, because that sets
+the driver's share of pae_hp at ss, 1.35 V, 85 C. T1 is now 7.1 nH and 8.5 nH with 300 fF across the
+gates, T2 is 5.1 nH and 5.3 nH with 53 fF and 336 ohm across the drains, and the driver is 2 x 153 um.
+The same sparam run at tt, ss and ff now gives flat_hp and flat_lp of 2.58 dB or less, gain of 15.24
+dB or more, K of 91 or more and \|delta\| of 0.967 or less at every point. The 1 dB aim from 2.07 to
+2.85 GHz is not met. The scratch .ac gives 4.6 dB there at tt, 1.5 V, 27 C, with 19.2 dB of gain.
+Flatter solutions of the search needed an interstage of so low an impedance that the driver drew about
+18 mA at ss, 1.35 V, 85 C and 3 dBm, and pae_hp fell to 21.4 % in a scratch drive run.
+
+Driver swing at 6 dBm after the wider main pair
+-----------------------------------------------
+
+With the wider main pair in place, ``signoff sim signoff/igloo_drive.toml peak --corner ff`` still
+gave vmax_1v8 = 2.23 V at -40 C. The driver's gate-drain reached 2.15 V in high-power operation and
+2.23 V at the disable edge, its gate-source 2.03 V, and the main gates swung 1.08 V a side up to 1.84
+V. The drive was the cause, as in the entry above. T1's voltage step-up to the driver gates, gate over
+source EMF at 2.4 GHz in a scratch .ac at tt, 1.5 V, 27 C, fell from 1.82 to 1.21, and the wider
+driver restores the gain. The drain drop is now 51 ohm, sized so that at 1.65 V and 6 dBm the class AB
+current pulls the drains low enough to clip before the main gates reach 1.95 V. In the same peak run
+at commit b571a51 at ff, -40 C, the driver's gate-source voltage is at most 1.49 V, its gate-drain
+1.71 V and its drain 1.87 V (at the enable edge) in every state, and the main gates reach 1.875 V.
+vpeak_1v8 is still missed at every corner, at 2.02 to 2.15 V, on xbias.xm11 between vb_aux and
+aux_series after the disable edge, in the auxiliary branch of the bias cell. The same pair read 2.14 V
+in the run before this change.
+
+Gate short weakened by the smaller T1 secondary
+-----------------------------------------------
+
+With T1's secondary cut from 16 to 8.5 nH, ``signoff sim signoff/igloo_drive.toml peak --corner ff``
+at commit a153243 gave the driver 1.80 V (-40 C) and 1.88 V (85 C) gate to drain while disabled, 2.08
+V at the disable edge and a drain peak of 1.93 V at the enable edge. The 40 um switches, about 20 ohm
+each, left up to 0.23 V of swing on the gates of the lower-impedance secondary. At the disable edge
+the 2 um pull-up took about 6 ns to charge the 1.8 pF release capacitor, so the drains rose to vdd
+while the gates still swung. The switches are now 120 um, the pull-up 16 um, the drain-feed bypass
+14.6 pF and the drop 51 ohm instead of 44.5 ohm. The same run now gives 1.71 V while disabled, 1.71 V
+at the disable edge and 1.87 V of drain at the enable edge at -40 C. A slower release (34 kohm with
+the same capacitor) was tried and dropped, because the switches then still closed during the drive
+window and ``signoff sim signoff/igloo_drive.toml drive_hp --corner ss --at vdd=1.65 --at temp=85``
+read spur_cm_dbv = -43.7 dBV from the drifting drain common mode. With 17 kohm it reads -52.6 dBV.
+
+Main-gate swing at the slow, hot corner, open
+---------------------------------------------
+
+``signoff sim signoff/igloo_drive.toml drive_hp --corner ss --at vdd=1.35 --at temp=85`` gives 14.61
+dBm and 22.47 % with 0.81 V a side of fundamental at the main gates and the driver drains down to 0.12
+V, against the aims of 15 dBm, 0.9 V and 0.15 V. At ss, 1.35 V, -40 C it gives 15.35 dBm with 0.84 V
+at the main gates. The drain drop is a resistor, so the drain idle tracks the supply. The drop that
+keeps the drains and main gates below 1.95 V at 1.65 V and 6 dBm leaves the drains clipping at 1.35 V
+and 3 dBm. In scratch drive runs the main-gate swing at ss, 1.35 V, 85 C and 3 dBm stayed between 0.6
+and 0.75 times that at ff, 1.65 V, -40 C and 6 dBm for every drop and every T2 ratio tried. With an
+earlier candidate interstage and a 30 ohm drop, the slow corner reached 1.01 V and 15.25 dBm while the
+fast corner's drains reached 2.54 V. A pfet in the drain feed, mirrored from vb_drv so that it capped
+the driver's mean current, was also tried in the scratch copy. Its limit moved by a factor of 1.5
+between -40 and 85 C and by 1.2 between ss and tt at 85 C, because the sensing nfet ran out of
+headroom at 1.35 V, so no setting served both corners.
