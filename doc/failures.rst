@@ -200,3 +200,16 @@ active area, mirrored in pairs so that like straps face each other, and the drai
 leave at opposite ends of the array and never cross. The drain-to-source wiring fell to 0.80 pF a
 side, of which 0.74 pF belongs to the kit generator's own finger metal, and the same run gave
 14.84 dBm and 23.6 %.
+
+Floating node in the auxiliary bias switch
+------------------------------------------
+
+With the driver within its budgets, ``signoff sim signoff/igloo_drive.toml peak --schematic --corner
+ff --at vdd=1.65 --at temp=-40`` still gave vmax_1v8 = 2.15 V, on the pfet switch that stops ib_aux,
+between vb_aux and the node above it. ib_aux passed through two pfet switches in series, one on en_b
+and one on aux_off. At the disable edge the supply current stops, the bond wire kicks vdd up to 1.77 V,
+and the node between the switches, which both switches then leave floating, followed the kick to
+2.13 V and held 2.01 V while vb_aux was pulled to ground. aux_off is the NAND of en and mode, so it is
+already high whenever en is low, and the switch on en_b was redundant. It is removed, so the remaining
+switch sits below the mirror device, which holds its source at vdd. The same run then gave 1.89 V, on
+the driver's drain at the enable edge, and 1.85 V at tt and 1.86 V at ss.

@@ -154,21 +154,6 @@ C {devices/lab_pin.sym} 1080 300 0 0 {name=l34 lab=en_b}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l35 lab=ib_main}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l36 lab=vdd}
 T {100 units, mult follows M5} 1140 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M10 L=0.25 W=8 nf=2 mult=10
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l37 lab=mirror_aux}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l38 lab=en_b}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l39 lab=aux_series}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l40 lab=vdd}
-T {4 units wide, so the stack drops little more than M11 alone} 1440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=M11 L=0.25 W=2 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,11 +164,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l41 lab=aux_series}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l41 lab=mirror_aux}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l42 lab=aux_off}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l43 lab=ib_aux}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l44 lab=vdd}
-T {10 units, stops ib_aux alone} 1440 540 0 0 0.2 0.2 {}
+T {10 units, stops ib_aux while aux_off is high, which en low also sets. A second switch on en_b in series left a node between them that the supply kick at the disable edge charged to 2.1 V} 1440 540 0 0 0.2 0.2 {}
 T {wire-load estimates, removed once the layout is extracted} 200 860 0 0 0.3 0.3 {}
 T {about 0.15 fF/um, for routes of 200 to 350 um to the pad and the replicas} 200 1060 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1000 0 0 {name=Cwire_iref m=1 value=50f footprint=1206 device="wire-load estimate"}
