@@ -3,10 +3,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CELLS := igd_driver igd_core igd_bias igd_enable
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := function drive_hp drive_lp sparam quiescent peak
+BENCHES := function drive_hp drive_lp sparam quiescent peak cmz
 PYTHON ?= python3
 
-.PHONY: all netlists layout extract figures tt test pytest signoff load-pull clean
+.PHONY: all netlists layout extract figures tt schematic test pytest signoff loadpull crossed clean
 
 all: tt
 
@@ -47,9 +47,17 @@ figures: build/gds/igd_core.gds layout/plot.py
 tt: netlists
 	@status=0; for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || status=1; done; exit $$status
 
-# T3's primary and the auxiliary width at ss, 1.35 V, 85 C; about 5 minutes on 4 cores
-load-pull: netlists
+# every bench on the schematic of every cell at the three corners, for the results table beside the extracted run
+schematic: netlists
+	signoff sim signoff/igloo_drive.toml $(BENCHES) --schematic --corner tt,ss,ff --out build/schematic
+
+# T3's primary and the auxiliary width, each point drawn and extracted
+loadpull: netlists
 	$(PYTHON) -m igloo.load_pull
+
+# each block's shortest bench at four corners that cross process, passives, supply and temperature
+crossed: netlists extract
+	$(PYTHON) -m igloo.crossed
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -7,8 +7,8 @@ xcore gp gn ct_main outp outn vb_main vb_aux vdd 0 igd_core
 * T3 with its tuning, pad, load, centre-tap trap and feed as at the top level, with ammeters on its primary halves
 vsense_p t3_p outp 0
 vsense_n t3_n outn 0
-xt3 t3_p t3_ct t3_n rf_out 0 igd_xfmr_ct_se l1=1.5n l2=1.56n
-xtune_out rf_out 0 sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 mf=1
+xt3 t3_p t3_ct t3_n rf_out 0 igd_xfmr_ct_se l1=1.36n l2=1.56n
+xtune_out rf_out 0 sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 mf=1
 cpad_out rf_out 0 0.2p
 rload rf_out 0 50
 xtrap t3_ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5

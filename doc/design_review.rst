@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it and who were given only the
-requirements and the plan. Each finding below is a failing case that they worked through by hand from the
-kit's model cards. The fix is what the design now carries. The last column names the row or test that
-shows the case in every CI run.
+requirements and the plan. Each finding below is a failing case that they worked through on paper,
+without simulation, from the kit's model cards. The fix is what the design now carries. The last
+column names the row or test that shows the case in every CI run.
 
 .. list-table::
    :header-rows: 1
@@ -139,20 +139,20 @@ from the reading, and DR-16 from a trial of Magic's extraction on a small drawn 
      - blocks vpeak_1v8
      - The driver is budgeted on its drain maximum less its gate minimum, at most 1.85 V in every state
        of the peak bench.
-     - vpeak_1v8
+     - vpeak_1v8, and the peak bench's vgd_driver and vgs_driver figures
    * - DR-14
      - A common-mode short at 2 f0 at the driver drains needs about 1.4 pF at the tap with no resistor
        in its path, which removes the damping that DR-8 needs.
      - would trade a stability fault for a waveform
      - No second-harmonic short at the driver drains. The damping resistor stays.
-     - quiet and the spur rows
+     - quiet and the spur rows, and the cmz bench's driver-drain figures
    * - DR-15
      - At ss, 1.35 V, 85 C in low-power mode the output is current-limited, so a load chosen for high
        power alone (about 34 ohm) drops pae_lp to 10.9 %.
      - blocks pae_lp, squeezes pq_lp
      - The load-pull maximises high-power output and PAE subject to pae_lp and pout_lp at the same
        point and pq_lp at tt, 1.65 V, 85 C.
-     - pae_lp, pout_lp, pq_lp, pq_lp_mismatch
+     - pae_lp, pout_lp, pq_lp, pq_lp_mismatch, and the table of ``make loadpull`` in doc/load_pull.rst
    * - DR-16
      - Magic extracts one transistor a finger, so the drawn core becomes about 3,600 transistors and a
        drive transient runs for tens of minutes.

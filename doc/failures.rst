@@ -95,9 +95,9 @@ load at 0.79 pF and 913 ohm differential in high-power mode, so T2's secondary n
 and T2 were re-tuned together with the driver by a bounded search on a scratch copy of the netlists,
 run at tt, 1.5 V, 27 C, at ss, 1.35 V, 85 C and at ff, 1.65 V, -40 C. The search weighed gain and
 flatness against the main-gate swing that each milliampere of driver current buys, because that sets
-the driver's share of pae_hp at ss, 1.35 V, 85 C. T1 is now 7.1 nH and 8.5 nH with 300 fF across the
-gates, T2 is 5.1 nH and 5.3 nH with 53 fF and 336 ohm across the drains, and the driver is 2 x 153 um.
-The same sparam run at tt, ss and ff now gives flat_hp and flat_lp of 2.58 dB or less, gain of 15.24
+the driver's share of pae_hp at ss, 1.35 V, 85 C. T1 became 7.1 nH and 8.5 nH with 300 fF across the
+gates, T2 5.1 nH and 5.3 nH with 53 fF and 336 ohm across the drains, and the driver is 2 x 153 um.
+The same sparam run at tt, ss and ff then gave flat_hp and flat_lp of 2.58 dB or less, gain of 15.24
 dB or more, K of 91 or more and \|delta\| of 0.967 or less at every point. The 1 dB aim from 2.07 to
 2.85 GHz is not met. The scratch .ac gives 4.6 dB there at tt, 1.5 V, 27 C, with 19.2 dB of gain.
 Flatter solutions of the search needed an interstage of so low an impedance that the driver drew about
@@ -167,7 +167,7 @@ has a 4.8 GHz trap. With these alone the same run gave 14.61 dBm and 22.7 %. A l
 point, run with plain ngspice on a parameterised scratch copy of the netlists, found the stage limited
 by current, not by swing. A lower load lost power and PAE (a differential load near 33 ohm lost
 0.35 dB and 2.9 % against 45 ohm), so T3's primary went from 1.41 to 1.5 nH, where output and PAE
-peaked over 1.41 to 2.0 nH. The auxiliary pair stays at 300 um, since PAE is flat within 0.1 % from
+peaked over 1.41 to 2.0 nH. The auxiliary pair was kept at 300 um, since PAE is flat within 0.1 % from
 300 to 360 um and falls on either side. The run then gave 14.72 dBm and
 23.5 %, with 0.92 V a side of fundamental and 0.04 V of second harmonic at the cascode drains. The
 driver still clips at this point (drain trough 0.14 V, 0.78 V a side at the main gates).
@@ -213,3 +213,104 @@ and the node between the switches, which both switches then leave floating, foll
 already high whenever en is low, and the switch on en_b was redundant. It is removed, so the remaining
 switch sits below the mirror device, which holds its source at vdd. The same run then gave 1.89 V, on
 the driver's drain at the enable edge, and 1.85 V at tt and 1.86 V at ss.
+
+Flatness lost on the extracted core
+-----------------------------------
+
+With igd_core drawn and extracted, the whole run ``signoff run signoff/igloo_drive.toml`` at commit
+c0915cb gave flat_hp from 3.10 to 4.74 dB and flat_lp from 2.78 to 4.18 dB, worst at ss, 1.65 V,
+-40 C, against the 3 dB limit and the 2.58 dB that the schematic had given. The merged extracted
+netlist puts 233 fF of wiring and overlap on each main gate and 1.35 pF on each cascode drain, so T2's
+secondary and T3's primary resonated low. A scratch .ac of the netlists with the extracted core put
+the peak of S21 at 2.28 GHz at tt, 1.5 V, 27 C and at 2.26 GHz at ss, 1.65 V, -40 C. T1, T2 and T3 were
+re-tuned together by a bounded search on a scratch copy of the netlists with the extracted core. It
+weighed the worst flatness at tt, 1.5 V, 27 C, at ss, 1.65 V, -40 C and at ff, 1.35 V, 85 C against
+the driver's stress at ff, 1.65 V, -40 C and 6 dBm (drain at most 1.8 V, drain less gate at most
+1.78 V, main gates at most 1.84 V) and against output and PAE at ss, 1.35 V, 85 C. The flattest
+point of the search (2.44 dB) needed a driver drain of 1.80 V. T1 became 7.54 nH and 8.86 nH with
+300 fF across the gates, T2 4.88 nH and 4.63 nH with 49 fF across the drains, and T3's primary
+1.51 nH. ``signoff sim signoff/igloo_drive.toml sparam`` at tt, ss and ff then gave flat_hp of 2.69 dB
+or less and flat_lp of 2.10 dB or less, with the peak of S21 at 2.37 to 2.42 GHz in the scratch .ac.
+At the same state ``signoff sim signoff/igloo_drive.toml drive_hp drive_lp --corner ss`` gave 14.73
+dBm and 23.48 % at 1.35 V, 85 C, and ``peak --corner ff`` gave vmax_1v8 = 1.88 V, on the driver's
+drain at -40 C.
+
+Load-pull first run on the schematic
+------------------------------------
+
+The first ``make loadpull`` ran each point with ``signoff sim --schematic``. Its figures were low and
+misleading: at 1.6 nH and 300 um it gave 14.11 dBm and 22.09 % where the extracted core gives 14.64
+dBm and 22.97 %, because T1 and T2 had been tuned for the extracted core's 233 fF a gate and the
+schematic core has none. It also reported eight points as failed runs, because ``signoff sim`` exits 1
+when a row is missed and the script took any non-zero exit as a failed simulation. Each point now
+draws and extracts its own core, runs the benches on that netlist, and counts a run as failed only
+where it printed no figure.
+
+Flatness lost again with the wider auxiliary pair
+-------------------------------------------------
+
+The load-pull on the extracted core chose a T3 primary of 1.3 nH and 540 um of auxiliary width a side
+(doc/load_pull.rst has the later run). With T1 and T2 as in the entry above, a scratch .ac of the
+netlists with that extracted core gave flat_hp = 4.03 dB at ss, 1.65 V, -40 C, with S21 peaking at
+2.31 GHz, and 15.23 dBm and 24.53 % in a scratch drive run at ss, 1.35 V, 85 C. The wider auxiliary
+gate loads T2's secondary in high-power mode, and less so in low-power mode, where the auxiliary
+gate is held at ground, so the two modes peaked 40 to 100 MHz apart. A search over T1 and T2 alone
+stopped near 3.0 dB. A second search also moved R5, R6 and the output tuning MIM, and weighed both
+modes, with gain_lp kept above 14.6 dB in the scratch runs. T1 became 7.09 nH and 9.16 nH with 2.2
+kohm and 300 fF across the gates, T2 4.84 nH and 4.32 nH with 320 ohm and 34 fF across the drains,
+and the output MIM 27.9 um square. ``signoff sim signoff/igloo_drive.toml sparam`` at ss, tt and ff
+then gave flat_hp of 2.85 dB or less (ss, 1.65 V, -40 C), flat_lp of 2.29 dB or less and gain_lp of
+14.60 dB or more (ff, 1.35 V, 85 C). ``signoff sim signoff/igloo_drive.toml drive_hp drive_lp
+--corner ss`` gave 15.12 dBm and 24.86 % at 1.35 V, 85 C, and ``peak --corner ff`` gave vmax_1v8 =
+1.87 V, vgd_driver = 1.74 V and vgs_driver = 1.55 V at -40 C.
+
+Merged extracted netlist lost gain through the kit's body resistors
+-------------------------------------------------------------------
+
+The first finger merge wrote each device as one instance with nf fingers and the summed junction
+areas. At tt, ``signoff sim signoff/igloo_drive.toml sparam --corner tt`` on that netlist gave
+gain_hp = 18.19 dB and kmin_hp = 527 at 1.35 V, -40 C, while the same bench on Magic's own
+netlist of one transistor a finger (a copy of the configuration with ``extracted`` pointing at
+build/extracted/igd_core_fingers.spice) gave 19.60 dB and 203. The device totals and the 51
+wiring capacitors of the two netlists were the same. The kit's transistor models set rbodymod = 1
+with fixed 50 ohm body resistors in every instance. With nf, the cascode's 1.2 pF or so of drain
+junction hangs on one set of them, which loads the cascode drains with a loss that no real device
+of 1,600 fingers has. The merge now writes one finger repeated with m and mult, with each finger's
+share of the junctions, so each finger keeps its own body resistors. The sparam run at tt on the
+merged netlist then gave the same figures as Magic's own to the five digits printed (19.601 dB and
+202.79 at 1.35 V, -40 C, high-power mode) in 34.8 s against 101.6 s, both with 8 cores. At ss,
+1.35 V, 85 C, ``signoff sim signoff/igloo_drive.toml drive_hp drive_lp --corner ss`` went from
+15.12 to 16.25 dBm and from 24.86 to 31.58 % in high-power mode. The schematics wrote their RF
+devices with nf too, in the driver as well as in the core, and now write them as one finger repeated
+by mult, so that the schematic and the extracted core carry the same body resistors. LVS of the
+drawn core still matches (``signoff run signoff/igd_core.toml``).
+
+Flatness read from too few points
+---------------------------------
+
+The sparam bench took gain and flatness from its wide sweep of 100 points a decade, which holds only
+nine points from 2.2 to 2.7 GHz, the first near 2.23 GHz. A scratch .ac of the same netlists with 39
+points across the band gave flat_lp = 3.32 dB at ff, 1.35 V, 85 C, where the bench's nine points
+gave 2.63 dB, because the low-power gain is lowest at the band edge that the bench skipped. The
+bench now runs a second sweep of 51 points from 2.2 to 2.7 GHz for gain and flatness, and the post
+script fails if that sweep does not span the band. The first run of the corrected bench,
+``signoff sim signoff/igloo_drive.toml sparam --corner ff``, gave flat_hp = 3.13 dB and flat_lp =
+3.46 dB, against the 2.31 and 2.64 dB that the old bench had printed for the same design.
+
+Flatness re-tuned on the corrected bench
+----------------------------------------
+
+With the merged netlist corrected, the schematics' RF devices written as one finger repeated by
+mult for the same reason, and the band sweep in place, the design missed flat_hp and flat_lp at ff
+(3.13 and 3.46 dB, entry above). The interstage Q was the cause, since the lossless cascode drains
+added gain that the corrected merge had hidden, and the low-power response fell at 2.2 GHz. A
+bounded search on a scratch copy of the netlists with the extracted core and 51 points across the
+band moved T1, T2, T3's primary, R5, R6, C5 and the output MIM together. It weighed the worst
+flatness of both modes at tt, 1.5 V, 27 C, ss, 1.65 V, -40 C, and ff at 1.35 V and both
+temperatures against gain_lp, the driver's stress at ff, 1.65 V, -40 C and 6 dBm, and output and
+PAE at ss, 1.35 V, 85 C. R6 fell from 320 to 247 ohm, trading 1.2 dB of gain for bandwidth. T1 is
+now 7.12 nH and 8.99 nH with 2.2 kohm and 255 fF across the gates, T2 4.89 nH and 4.41 nH with 247
+ohm and 34 fF across the drains, T3's primary 1.36 nH and the output MIM 27.45 um square.
+``signoff sim signoff/igloo_drive.toml sparam`` at ss, tt and ff then gave flat_hp of 2.78 dB or
+less, flat_lp of 2.82 dB or less and gain_lp of 14.84 dB or more. ``drive_hp drive_lp --corner
+ss`` gave 16.04 dBm and 30.95 % at 1.35 V, 85 C, and ``peak --corner ff`` gave vmax_1v8 = 1.81 V.

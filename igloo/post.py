@@ -21,6 +21,7 @@ COMMON_MODE = {
     "cascode_drains": ("xdut.outp", "xdut.outn"),
 }
 CASCODE_GATE = "xdut.xcore.cascode_gate"
+DRIVER = ("xdut.xdriver.xm1", "xdut.xdriver.xm2")
 
 
 def voltage(data, node):
@@ -129,17 +130,21 @@ def stability(s11, s12, s21, s22):
 def sparam(folder):
     for mode in ("hp", "lp"):
         data = vectors(folder / f"sparam_{mode}.raw")
-        frequency = data["frequency"].real
-        s21 = data["s_2_1"]
-        k, delta = stability(data["s_1_1"], data["s_1_2"], s21, data["s_2_2"])
-        gain = 20 * np.log10(np.abs(s21))
+        k, delta = stability(data["s_1_1"], data["s_1_2"], data["s_2_1"], data["s_2_2"])
+        fine = vectors(folder / f"sparam_band_{mode}.raw")
+        frequency = fine["frequency"].real
+        gain = 20 * np.log10(np.abs(fine["s_2_1"]))
         band = (frequency >= 2.2e9 - 1) & (frequency <= 2.7e9 + 1)
-        if band.sum() < 5:
-            raise measure.MeasureError("fewer than 5 points from 2.2 to 2.7 GHz")
+        if band.sum() < 51 or frequency[band].min() > 2.2e9 + 1 or frequency[band].max() < 2.7e9 - 1:
+            raise measure.MeasureError("the band sweep does not hold 51 points from 2.2 to 2.7 GHz")
         emit(f"gain_{mode}_db", float(np.interp(measure.F0, frequency, gain)))
         emit(f"flat_{mode}_db", float(gain[band].max() - gain[band].min()))
         emit(f"kmin_{mode}", float(k.min()))
         emit(f"dmax_{mode}", float(delta.max()))
+
+
+def terminal_wave(data, net):
+    return np.zeros_like(data["time"]) if net in ("0", "gnd") else voltage(data, net)
 
 
 def peak(folder):
@@ -150,7 +155,7 @@ def peak(folder):
     for kind in ("1v8", "5v0"):
         worst_value, worst_name = -1.0, ""
         for _, name, nets in (device for device in found if device[0] == kind):
-            waves = [np.zeros_like(data["time"]) if net in ("0", "gnd") else voltage(data, net) for net in nets]
+            waves = [terminal_wave(data, net) for net in nets]
             for first in range(len(waves)):
                 for second in range(first + 1, len(waves)):
                     value = float(np.abs(waves[first] - waves[second]).max())
@@ -160,6 +165,11 @@ def peak(folder):
             raise measure.MeasureError(f"no {kind} device in the deck")
         print(f"worst {kind} pair: {worst_name}")
         emit(f"vmax_{kind}", worst_value)
+    driver = [nets for _, name, nets in found if name in DRIVER]
+    if len(driver) != len(DRIVER):
+        raise measure.MeasureError("the driver pair is not in the deck")
+    for figure, terminal in (("vgd_driver", 0), ("vgs_driver", 2)):
+        emit(figure, max(float(np.abs(voltage(data, nets[1]) - terminal_wave(data, nets[terminal])).max()) for nets in driver))
 
 
 def quiescent(folder):

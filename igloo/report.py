@@ -35,27 +35,26 @@ def number(value):
     return f"{value:.3f}" if 0.1 <= abs(value) < 100 else f"{value:.4g}"
 
 
-def table(config, values_csv, corner):
-    measured = values(values_csv)
-    lines = ["| Row | Limit | Worst at " + corner + " | Where | Worst over all | Where | Netlist |", "|---|---|---|---|---|---|---|"]
+def worst_cell(measured, name, better):
+    if name not in measured:
+        return ["not run", ""]
+    every = {where: value for where, (value, _) in measured[name].items()}
+    pick = worst(every, better)
+    return [number(every[pick]), pick]
+
+
+def table(config, extracted_csv, schematic_csv):
+    extracted = values(extracted_csv)
+    schematic = values(schematic_csv)
+    lines = ["| Row | Limit | Extracted core | Where | Schematic | Where |", "|---|---|---|---|---|---|"]
     for spec in rows(config):
         name = spec["name"]
-        if name not in measured or spec.get("stretch") or "samples" in spec:
+        if name not in extracted or spec.get("stretch") or "samples" in spec:
             continue
         better = "higher" if "min" in spec else "lower"
         limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
-        every = {where: value for where, (value, _) in measured[name].items()}
-        at_corner = {where: value for where, value in every.items() if where.split()[0] == corner}
         unit = spec.get("unit", "")
-        cells = [name, f"{limit} {unit}".strip()]
-        if at_corner:
-            pick = worst(at_corner, better)
-            cells += [number(at_corner[pick]), pick]
-        else:
-            cells += ["", ""]
-        pick = worst(every, better)
-        netlists = sorted({netlist for _, netlist in measured[name].values()})
-        cells += [number(every[pick]), pick, ", ".join(netlists)]
+        cells = [name, f"{limit} {unit}".strip()] + worst_cell(extracted, name, better) + worst_cell(schematic, name, better)
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -64,10 +63,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m igloo.report")
     parser.add_argument("--config", default="signoff/igloo_drive.toml")
     parser.add_argument("--values", default="build/signoff/igloo_drive/spec/values.csv")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--schematic", default="build/schematic/spec/values.csv")
     arguments = parser.parse_args(argv)
     try:
-        print(table(arguments.config, arguments.values, arguments.corner))
+        print(table(arguments.config, arguments.values, arguments.schematic))
     except (OSError, KeyError, MeasureError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 # device sizes, um
 set device(main)         {sky130_fd_pr__nfet_01v8 4 0.15 225}
-set device(aux)          {sky130_fd_pr__nfet_01v8 5 0.15 60}
+set device(aux)          {sky130_fd_pr__nfet_01v8 5 0.15 108}
 set device(cascode)      {sky130_fd_pr__nfet_g5v0d10v5 5 0.5 1600}
 set device(replica_main) {sky130_fd_pr__nfet_01v8 4 0.15 12}
 set device(replica_aux)  {sky130_fd_pr__nfet_01v8 5 0.15 10}

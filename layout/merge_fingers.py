@@ -51,11 +51,16 @@ def merge(lines):
         nets = sorted(pair, key=lambda net: (group["area"][net], net))
         drain, source = nets[0], nets[-1]
         fingers = group["fingers"]
+        # The fingers are written as one finger repeated by m, not as nf, because the kit's models
+        # give every instance its own fixed 50 ohm body resistors (rbodymod 1), and nf would hang all
+        # the junctions on one set of them and lose gain against Magic's own netlist. mult scales the
+        # kit's mismatch as for the whole device.
         merged.append(
             f"{group['name']} {drain} {gate} {source} {bulk} {model} "
-            f"w={width * fingers:.6g} l={length:.6g} nf={fingers} "
-            f"ad={group['area'][drain]:.6g} as={group['area'][source]:.6g} "
-            f"pd={group['perimeter'][drain]:.6g} ps={group['perimeter'][source]:.6g}"
+            f"w={width:.6g} l={length:.6g} "
+            f"ad={group['area'][drain] / fingers:.6g} as={group['area'][source] / fingers:.6g} "
+            f"pd={group['perimeter'][drain] / fingers:.6g} ps={group['perimeter'][source] / fingers:.6g} "
+            f"mult={fingers} m={fingers}"
         )
     return merged
 

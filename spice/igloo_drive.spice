@@ -4,12 +4,12 @@
 
 * input pad and balun
 cpad_in rf_in vss 0.2p
-xt1 rf_in vss gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.1n l2=8.5n
+xt1 rf_in vss gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
 
 * driver and interstage
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv en_b vdd vss igd_driver
 vsense_drv vd_drv t2_ct 0
-xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=5.1n l2=5.3n
+xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=4.89n l2=4.41n
 
 * power stage
 xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core
@@ -17,8 +17,8 @@ xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core
 * output transformer with ammeters on its primary halves
 vsense_p t3_p outp 0
 vsense_n t3_n outn 0
-xt3 t3_p t3_ct t3_n rf_out vss igd_xfmr_ct_se l1=1.5n l2=1.56n
-xtune_out rf_out vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 mf=1
+xt3 t3_p t3_ct t3_n rf_out vss igd_xfmr_ct_se l1=1.36n l2=1.56n
+xtune_out rf_out vss sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 mf=1
 cpad_out rf_out vss 0.2p
 
 * centre-tap trap and damped feed

@@ -18,11 +18,11 @@ C0 out s 1.5f
 """
 
 
-def test_fingers_become_one_device_with_summed_junctions():
+def test_fingers_become_one_repeated_finger_with_their_junctions_shared_out():
     merged = merge_fingers.merge(FINGERS.splitlines(keepends=True))
     devices = [line for line in merged if "nfet" in line]
     assert devices == [
-        "X0 out g s vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=1.98 as=2.22 pd=12.99 ps=13.86"
+        "X0 out g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.74 pd=4.33 ps=4.62 mult=3 m=3"
     ]
 
 

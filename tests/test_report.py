@@ -18,26 +18,27 @@ unit = "V"
 """
 
 
-def write(tmp_path, records):
+def write(tmp_path, records, schematic=()):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in records))
-    return tmp_path / "config.toml", tmp_path / "values.csv"
+    (tmp_path / "schematic.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in schematic))
+    return tmp_path / "config.toml", tmp_path / "values.csv", tmp_path / "schematic.csv"
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_in_both_orders(tmp_path, order):
     records = ["pout,tt temp=27 vdd=1.5,16.2,dBm,schematic", "pout,ss temp=85 vdd=1.35,12.8,dBm,schematic",
                "vpeak,ff temp=-40 vdd=1.65,2.5,V,schematic", "vpeak,tt temp=-40 vdd=1.65,2.4,V,schematic"][::order]
-    text = report.table(*write(tmp_path, records), "tt")
-    assert "| pout | at least 14 dBm | 16.200 | tt temp=27 vdd=1.5 | 12.800 | ss temp=85 vdd=1.35 | schematic |" in text
-    assert "| vpeak | at most 1.95 V | 2.400 | tt temp=-40 vdd=1.65 | 2.500 | ff temp=-40 vdd=1.65 | schematic |" in text
+    schematic = ["pout,ss temp=85 vdd=1.35,13.1,dBm,schematic", "pout,tt temp=27 vdd=1.5,16.4,dBm,schematic"][::order]
+    text = report.table(*write(tmp_path, records, schematic))
+    assert "| pout | at least 14 dBm | 12.800 | ss temp=85 vdd=1.35 | 13.100 | ss temp=85 vdd=1.35 |" in text
+    assert "| vpeak | at most 1.95 V | 2.500 | ff temp=-40 vdd=1.65 | not run |  |" in text
 
 
 def test_garbled_value_fails(tmp_path):
-    config, values = write(tmp_path, ["pout,tt,16.x,dBm,schematic"])
     with pytest.raises(MeasureError):
-        report.table(config, values, "tt")
+        report.table(*write(tmp_path, ["pout,tt,16.x,dBm,schematic"]))
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -14,11 +14,11 @@ C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vb_aux}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vss}
 T {cascode pair} 280 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=Mcascode_p L=0.5 W=8000 nf=1600 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=Mcascode_p L=0.5 W=5 nf=1 mult=1600
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=cascode_gate}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=source_p}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
 T {1600 x 5 um, carries the 100 mA peak a side at ss, 1.35 V, -40 C with its gate at vdd} 340 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mcascode_n L=0.5 W=8000 nf=1600 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mcascode_n L=0.5 W=5 nf=1 mult=1600
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -45,11 +45,11 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l7 lab=source_n}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
 T {as the other half} 740 -100 0 0 0.2 0.2 {}
 T {main pair} 280 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=900 nf=225 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=4 nf=1 mult=225
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -60,11 +60,11 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l12 lab=vss}
 T {225 x 4 um, 6.3 mA idle at tt, class AB, wide enough to stay out of deep triode at the current peak} 340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=900 nf=225 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=4 nf=1 mult=225
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 720 330 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l16 lab=vss}
 T {as the other half} 740 200 0 0 0.2 0.2 {}
 T {auxiliary pair} 280 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=Maux_p L=0.15 W=300 nf=60 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=Maux_p L=0.15 W=5 nf=1 mult=108
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l17 lab=source_p}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l18 lab=aux_gate_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l20 lab=vss}
-T {300 um, 60 x 5 um, class C, one third of the main width} 340 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=Maux_n L=0.15 W=300 nf=60 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+T {540 um, 108 x 5 um, class C, the load-pull optimum at ss, 1.35 V, 85 C (doc/load_pull.rst)} 340 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=Maux_n L=0.15 W=5 nf=1 mult=108
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -110,7 +110,7 @@ T {auxiliary gate coupling and bias} 1000 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=Ccoupling_p model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l25 lab=aux_gate_p}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l26 lab=gp}
-T {1.8 pF, four times the auxiliary gate, small enough to charge quickly from vb_aux} 1020 500 0 0 0.2 0.2 {}
+T {1.8 pF, about twice the auxiliary gate, small enough to charge quickly from vb_aux} 1020 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=Ccoupling_n model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l27 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l28 lab=gn}
@@ -194,3 +194,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=Csnubber model=cap_mim_m3_1
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l61 lab=snubber}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l62 lab=vss}
 T {200 pF snubber} 1620 800 0 0 0.2 0.2 {}
+T {RF devices are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout} 0 -250 0 0 0.2 0.2 {}

@@ -15,11 +15,11 @@ C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=en_b}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vss}
 T {driver pair} 260 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=153 nf=34 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=4.5 nf=1 mult=34
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -30,11 +30,11 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
 T {34 x 4.5 um, about 2.7 mA at 0.8 V gate; the gain at 1.35 V and 85 C needs this width once T1's step-up is cut to 1.2} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=153 nf=34 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=4.5 nf=1 mult=34
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -97,30 +97,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.1
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l29 lab=dn}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l30 lab=gp}
 T {as C3} 1130 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=11.15 L=11.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l32 lab=gn}
-T {300 fF across the secondary, tunes T1 with the gate capacitance} 1330 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=1.41 L=7.7 model=res_high_po spiceprefix=X mult=1}
+T {255 fF across the secondary, tunes T1 with the gate capacitance} 1330 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=1.41 L=8.25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l33 lab=gp}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l35 lab=vss}
-T {2 k, loaded Q of the gate tank and the gate swing at full drive} 1530 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {2.2 k, loaded Q of the gate tank and the gate swing at full drive} 1530 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=3.95 L=3.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l36 lab=dp}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l37 lab=dn}
-T {53 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=4.65 model=res_high_po spiceprefix=X mult=1}
+T {34 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=3.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l38 lab=dp}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l40 lab=vss}
-T {336 ohm, lowers the interstage Q so that the cap corners stay within the flatness row} 1930 290 0 0 0.2 0.2 {}
+T {247 ohm, lowers the interstage Q so that the cap corners stay within the flatness row} 1930 290 0 0 0.2 0.2 {}
 T {gate short} 260 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=120 nf=24 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=5 nf=1 mult=24
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -132,11 +132,11 @@ C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=ct_drv}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l44 lab=vss}
 T {24 x 5 um, about 7 ohm to the bypassed tap, against the lower-impedance T1 secondary} 240 660 0 0 0.2 0.2 {}
 T {each gate is shorted to the centre tap, not to the other gate, so that an open switch sees one side's swing} 240 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M8 L=0.15 W=120 nf=24 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M8 L=0.15 W=5 nf=1 mult=24
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -215,3 +215,4 @@ C {devices/capa.sym} 900 900 0 0 {name=C11 m=1 value=20f footprint=1206 device="
 C {devices/lab_pin.sym} 900 870 0 0 {name=l68 lab=dn}
 C {devices/lab_pin.sym} 900 930 0 0 {name=l69 lab=vss}
 T {wire-load estimates, 20 fF a net for the runs from the balun and to the interstage} 260 970 0 0 0.2 0.2 {}
+T {RF devices are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout} 0 -250 0 0 0.2 0.2 {}
