@@ -17,6 +17,7 @@ IDLE_POINT = ["--corner", "tt", "--at", "vdd=1.65", "--at", "temp=85"]
 SMALL_SIGNAL = ["--corner", "tt,ss,ff"]
 BENCHES = {"drive_hp": (DRIVE_POINT, ("pout_hp", "pae_hp")), "drive_lp": (DRIVE_POINT, ("pout_lp", "pae_lp")),
            "quiescent": (IDLE_POINT, ("pq_lp",)), "sparam": (SMALL_SIGNAL, ("gain_lp", "flat_hp", "flat_lp"))}
+SWEPT = {"sparam"}
 PRIMARY = (r"(xt3 .* igd_xfmr_ct_se l1=)(\S+)( )", "spice/igloo_drive.spice")
 AUXILIARY = (r"(name=Maux_[pn] L=0\.15 W=5 nf=1 mult=)(\d+)()", "xschem/igd_core.sch")
 AUXILIARY_LAYOUT = (r"(set device\(aux\) +\{sky130_fd_pr__nfet_01v8 5 0\.15 )(\d+)(\})", "layout/igd_core.tcl")
@@ -58,7 +59,7 @@ def point(folder, primary_nh, auxiliary_um):
         result = folder / f"build/signoff/igloo_drive.sim.{bench}/spec/values.csv"
         measured = values(result) if result.is_file() else {}
         for row in rows:
-            if row not in measured or (where is not SMALL_SIGNAL and len(measured[row]) != 1):
+            if row not in measured or (bench not in SWEPT and len(measured[row]) != 1):
                 raise MeasureError(f"{bench} printed no single {row} (exit {done.returncode})")
             found = [value for value, _ in measured[row].values()]
             figures[row] = max(found) if row in CEILING else min(found)
@@ -136,7 +137,7 @@ def plot(results, choice, path):
     for auxiliary_um in widths:
         points = sorted((key[0], figures) for key, (figures, _) in results.items() if key[1] == auxiliary_um and figures)
         for axis, row in zip(axes, ("pout_hp", "pae_hp")):
-            line, = axis.plot([p for p, _ in points], [f[row] for _, f in points], marker="o", label=f"aux {auxiliary_um} um")
+            axis.plot([p for p, _ in points], [f[row] for _, f in points], marker="o", label=f"aux {auxiliary_um} um")
             missed = [(p, f[row]) for p, f in points if misses(f)]
             if missed:
                 axis.plot(*zip(*missed), "x", color="black", markersize=8)

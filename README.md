@@ -125,7 +125,7 @@ margin over the pout_hp and pae_hp limits, subject to pae_lp of at least 12.5 % 
 least 8.5 dBm at the same point, pq_lp of at most 38.5 mW at tt, 1.65 V, 85 C, and gain_lp, flat_hp
 and flat_lp within their limits at tt, ss and ff. Its last run chose a T3 primary of 1.36 nH with
 540 um of auxiliary width a side (16.04 dBm and 30.95 % at that point), which the schematic holds.
-Lower primaries and wider auxiliary pairs gave up to 0.5 % more PAE in that run and missed flat_hp or
+Lower primaries and wider auxiliary pairs gave up to 0.54 % more PAE in that run and missed flat_hp or
 flat_lp with the interstage as tuned. The sweeps before it, with their failures, are in
 doc/failures.rst.
 
