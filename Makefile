@@ -4,11 +4,12 @@ CELLS := igd_driver igd_core igd_bias igd_enable
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function drive_hp drive_lp sparam quiescent peak cmz
+QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all netlists layout extract figures tt schematic test pytest signoff loadpull crossed clean
+.PHONY: all quick netlists layout extract figures curves tt schematic test pytest signoff loadpull crossed clean
 
-all: tt
+all: quick
 
 netlists: $(NETLISTS) build/sch/igloo_drive_sch.spice
 
@@ -18,10 +19,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-# schematic copies under other names, so that no layout replaces them
-build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice
+# schematic copies under other names, so that no layout replaces them, with the drawn core's wire loads
+build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice spice/igd_core_wires.spice
 	@mkdir -p build/sch
-	cat $(NETLISTS) spice/igloo_drive.spice | sed -E 's/\<(igd_driver|igd_core|igd_bias|igd_enable|igloo_drive)\>/\1_sch/g' > $@
+	cat $(NETLISTS) spice/igloo_drive.spice | sed -E 's/\<(igd_driver|igd_core|igd_bias|igd_enable|igloo_drive)\>/\1_sch/g' \
+	  | awk -v wires=spice/igd_core_wires.spice '/^\.subckt igd_core_sch /{core=1} /^\.ends/ && core {while ((getline line < wires) > 0) print line; core=0} {print}' > $@
+	@test $$(grep -c '^cwire_' $@) -eq $$(grep -c '^cwire_' spice/igd_core_wires.spice) || { echo "wire loads not placed in igd_core_sch"; exit 1; }
 
 layout: build/gds/igd_core.gds
 
@@ -44,6 +47,21 @@ build/extracted/igd_core.spice: build/gds/igd_core.gds layout/extract.tcl layout
 figures: build/gds/igd_core.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/igd_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/figures/igd_core_layout.png
 
+# one run of each main bench at tt, 1.5 V, 27 C, with no supply or temperature sweep and no mismatch
+quick: netlists extract
+	@signoff sim signoff/igloo_drive.toml $(QUICK) --corner tt --at vdd=1.5 --at temp=27 --samples 0 --out build/quick > build/quick.log; \
+	  status=$$?; $(PYTHON) -m igloo.report --brief --values build/quick/spec/values.csv || { cat build/quick.log; exit 1; }; \
+	  tail -n 1 build/quick.log; exit $$status
+
+# the datasheet's curves: the model and the s-parameters at each corner's own supply and temperature
+curves: netlists extract
+	signoff sim signoff/igloo_drive.toml model --corner tt,ss,ff --out build/curves/model
+	signoff sim signoff/igloo_drive.toml sparam --corner tt --at vdd=1.5 --at temp=27 --out build/curves/sparam_tt
+	signoff sim signoff/igloo_drive.toml sparam --corner ss --at vdd=1.35 --at temp=-40 --out build/curves/sparam_ss
+	signoff sim signoff/igloo_drive.toml sparam --corner ff --at vdd=1.65 --at temp=-40 --out build/curves/sparam_ff
+	$(PYTHON) doc/figures/curves.py build/curves doc/figures
+
+# every bench at the typical corner over its supply and temperature sweep, with mismatch
 tt: netlists
 	@status=0; for bench in $(BENCHES); do signoff sim signoff/igloo_drive.toml $$bench --corner tt || status=1; done; exit $$status
 

@@ -1,19 +1,16 @@
 igd_core idle current of the main pair, core alone on T3
 .param aux_bias = 40u
 .include spice/transformers.spice
+.include spice/igloo_drive.spice
 .include benches/supply.spice
 xcore gp gn ct_main outp outn vb_main vb_aux vdd 0 igd_core
 
 * T3 with its tuning, pad, load, centre-tap trap and feed as at the top level, with ammeters on its primary halves
 vsense_p t3_p outp 0
 vsense_n t3_n outn 0
-xt3 t3_p t3_ct t3_n rf_out 0 igd_xfmr_ct_se l1=1.36n l2=1.56n
-xtune_out rf_out 0 sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 mf=1
-cpad_out rf_out 0 0.2p
+xoutput t3_p t3_ct t3_n rf_out 0 igd_output
+xcentre t3_ct vdd 0 igd_centre_feed
 rload rf_out 0 50
-xtrap t3_ct 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
-xfeed vdd t3_ct igd_inductor l=0.75n
-xfeed_damp vdd t3_ct sky130_fd_pr__res_generic_po w=20 l=4
 
 * bias currents and gate feed
 ibias_main vsupply vb_main 400u

@@ -314,3 +314,39 @@ ohm and 34 fF across the drains, T3's primary 1.36 nH and the output MIM 27.45 u
 ``signoff sim signoff/igloo_drive.toml sparam`` at ss, tt and ff then gave flat_hp of 2.78 dB or
 less, flat_lp of 2.82 dB or less and gain_lp of 14.84 dB or more. ``drive_hp drive_lp --corner
 ss`` gave 16.04 dBm and 30.95 % at 1.35 V, 85 C, and ``peak --corner ff`` gave vmax_1v8 = 1.81 V.
+
+Schematic copies read 0.8 to 1.2 dB below the extracted core
+------------------------------------------------------------
+
+The model's first run, ``signoff sim signoff/igloo_drive.toml model --corner ss``, fitted its sweep
+to the renamed schematic copies and gave err_hp_db = 0.82 and err_lp_db = 1.23 against the extracted
+core, with the copies low in both modes. Two causes were found by putting groups of the extracted
+core's devices and capacitors into a scratch copy of the schematic and comparing S21 at 2.2 to
+2.7 GHz at ss, 1.35 V, -40 C in .sp. The main and auxiliary replicas were written as one device of
+12 and 10 fingers (nf), while the layout draws, and Magic extracts, single fingers. In ngspice's
+operating point at that corner the nf replica set the main pair to 4.0 mA a side against 4.75 mA
+for the drawn replica, which alone cost about 2 dB of S21 at 2.4 GHz. The copies had also lost the core's wire
+loads when it was drawn, so the interstage, tuned on the extracted core, was detuned on them. The
+replicas are now one finger repeated by mult as the RF devices are, and the schematic copies carry
+the wire loads of the drawn core in spice/igd_core_wires.spice, rounded from Magic's extraction.
+The LVS schematic stays free of them. With both, the copies' S21 came within 0.04 dB of the
+extracted core across the band in the same comparison, and ``signoff sim signoff/igloo_drive.toml
+model --corner tt,ss,ff`` gave err_hp_db of 0.17 dB or less and err_lp_db of 0.28 dB or less. The
+remainder is the layout's junction areas and the wiring left out of the rounded estimate.
+
+Rapp fit blind to the gain expansion
+------------------------------------
+
+The same first runs fitted the plain Rapp form with an rms error of 0.9 to 1.5 dB over the five
+points at tt and ss. The power stage expands by about 3 dB from -20 to -10 dBm of drive at tt and ss
+(for example 20.9 and 23.8 dB of gain to T3's primary at tt in high-power mode), as the class C pair
+turns on and the class AB main pair's current rises, and the Rapp form can only compress. A scratch
+sweep of 14 drive points at ss showed the plain fit 1.2 to 2.3 dB off between -12 and -6 dBm, which
+is where the two-tone record at 6 dB back-off sits. The model now lets the Rapp form's linear gain
+rise with drive as the square root of 1 + (a/a_x)^2, one more parameter, and the same scratch sweep
+sat within 0.5 dB at every point and 0.01 dB at 3 dBm. The Saleh AM-PM fit also ran out of
+evaluations at ss, because the phase swings at low drive and then stays flat, which drives its beta
+without bound. It is now solved in closed form for alpha and the offset on a grid of beta. The
+supply current, first a quadratic in drive, overshot by 12 mA at 3 dBm in the scratch sweep and
+set the model's PAE 4 points low. It is now a quadratic in the output amplitude, since the drain
+current's fundamental sets the DC current of a class AB and C stage, and came within 1.2 mA.

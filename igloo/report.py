@@ -59,14 +59,32 @@ def table(config, extracted_csv, schematic_csv):
     return "\n".join(lines)
 
 
+def brief(config, values_csv):
+    """Row, limit and figure of a run at one point, as plain columns."""
+    measured = values(values_csv)
+    lines = [f"{'row':<16}{'limit':<18}{'figure':>10}"]
+    for spec in rows(config):
+        name = spec["name"]
+        if name not in measured:
+            continue
+        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+        for value, _ in measured[name].values():
+            lines.append(f"{name:<16}{limit:<18}{number(value):>10} {spec.get('unit', '')}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m igloo.report")
     parser.add_argument("--config", default="signoff/igloo_drive.toml")
     parser.add_argument("--values", default="build/signoff/igloo_drive/spec/values.csv")
     parser.add_argument("--schematic", default="build/schematic/spec/values.csv")
+    parser.add_argument("--brief", action="store_true", help="one run's figures beside their limits")
     arguments = parser.parse_args(argv)
     try:
-        print(table(arguments.config, arguments.values, arguments.schematic))
+        if arguments.brief:
+            print(brief(arguments.config, arguments.values))
+        else:
+            print(table(arguments.config, arguments.values, arguments.schematic))
     except (OSError, KeyError, MeasureError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

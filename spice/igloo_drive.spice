@@ -1,5 +1,22 @@
 * igloo_drive: lumped transformers and pads around the four leaf cells
 
+* output transformer with its tuning and pad
+.subckt igd_output t3_p t3_ct t3_n rf_out vss
+xt3 t3_p t3_ct t3_n rf_out vss igd_xfmr_ct_se l1=1.36n l2=1.56n
+xtune_out rf_out vss sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 mf=1
+cpad_out rf_out vss 0.2p
+.ends igd_output
+
+* centre-tap trap and damped feed
+* The trap MIM series-resonates the common-mode inductance of T3's two primary halves at 4.8 GHz,
+* which shorts the second harmonic of the drains. The feed's parallel resistor damps the feed
+* against the trap near 1.5 GHz.
+.subckt igd_centre_feed t3_ct vdd vss
+xtrap t3_ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+xfeed vdd t3_ct igd_inductor l=0.75n
+xfeed_damp vdd t3_ct sky130_fd_pr__res_generic_po w=20 l=4
+.ends igd_centre_feed
+
 .subckt igloo_drive rf_in rf_out en mode iref vdd vss
 
 * input pad and balun
@@ -14,20 +31,11 @@ xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=4.89n l2=4.41n
 * power stage
 xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core
 
-* output transformer with ammeters on its primary halves
+* output transformer with ammeters on its primary halves, its centre-tap trap and feed
 vsense_p t3_p outp 0
 vsense_n t3_n outn 0
-xt3 t3_p t3_ct t3_n rf_out vss igd_xfmr_ct_se l1=1.36n l2=1.56n
-xtune_out rf_out vss sky130_fd_pr__cap_mim_m3_1 w=27.45 l=27.45 mf=1
-cpad_out rf_out vss 0.2p
-
-* centre-tap trap and damped feed
-* The trap MIM series-resonates the common-mode inductance of T3's two primary halves at 4.8 GHz,
-* which shorts the second harmonic of the drains. The feed's parallel resistor damps the feed
-* against the trap near 1.5 GHz.
-xtrap t3_ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
-xfeed vdd t3_ct igd_inductor l=0.75n
-xfeed_damp vdd t3_ct sky130_fd_pr__res_generic_po w=20 l=4
+xoutput t3_p t3_ct t3_n rf_out vss igd_output
+xcentre t3_ct vdd vss igd_centre_feed
 
 * bias and enable
 xbias iref vb_drv vb_main vb_aux en_b aux_off vdd vss igd_bias

@@ -43,3 +43,10 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_values_file_fails(tmp_path):
     assert report.main(["--values", str(tmp_path / "none.csv")]) == 1
+
+
+def test_brief_puts_each_figure_beside_its_limit(tmp_path):
+    config, values, _ = write(tmp_path, ["vpeak,tt temp=27.0 vdd=1.5,1.7,V,schematic", "pout,tt temp=27.0 vdd=1.5,18.1,dBm,schematic"])
+    lines = report.brief(config, values).splitlines()
+    assert lines[1].split() == ["pout", "at", "least", "14", "18.100", "dBm"]
+    assert lines[2].split() == ["vpeak", "at", "most", "1.95", "1.700", "V"]

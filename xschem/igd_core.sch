@@ -126,11 +126,11 @@ C {devices/lab_pin.sym} 1900 630 0 0 {name=l33 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l34 lab=vss}
 T {as the other side} 1920 500 0 0 0.2 0.2 {}
 T {replica diodes and centre tap feed} 1000 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=48 nf=12 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=4 nf=1 mult=12
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -141,11 +141,11 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l36 lab=vb_main}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=vss}
 T {12 x 4 um, 400 uA gives 6.3 mA a main device at tt and charges the centre tap and gates quickly} 1040 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mreplica_aux L=0.15 W=50 nf=10 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mreplica_aux L=0.15 W=5 nf=1 mult=10
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -194,4 +194,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=Csnubber model=cap_mim_m3_1
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l61 lab=snubber}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l62 lab=vss}
 T {200 pF snubber} 1620 800 0 0 0.2 0.2 {}
-T {RF devices are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout} 0 -250 0 0 0.2 0.2 {}
+T {RF devices and their replicas are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout and each replica biases its pair as drawn} 0 -250 0 0 0.2 0.2 {}

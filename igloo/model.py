@@ -1,0 +1,425 @@
+import argparse
+import csv
+import json
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from igloo import measure
+from igloo.post import current, drive_figures, last_window, voltage, WINDOW_CYCLES
+from igloo.raw import RawError, vectors
+
+ROOT = Path(__file__).resolve().parents[1]
+DRIVES_DBM = (-20.0, -10.0, -4.0, 0.0, 6.0)
+TEST_DBM = 3.0
+BACKOFF_DB = 6.0
+TONE_SPACING_HZ = 10e6
+COUPLING = 0.7
+WINDING_Q = 12.0
+MODES = ("hp", "lp")
+SWEEP_COLUMNS = ("drive_dbm", "primary_w", "phase_deg", "supply_a")
+STOP_TIME = "58.334n"
+
+
+class ModelError(ValueError):
+    pass
+
+
+# equations
+
+def optimum_efficiency(coupling, q_primary, q_secondary):
+    """Efficiency of a transformer into the load that maximises it."""
+    figure = coupling ** 2 * q_primary * q_secondary
+    return figure / (1 + math.sqrt(1 + figure)) ** 2
+
+
+def rapp(amplitude, gain, saturation, smoothness):
+    """AM-AM of the Rapp form, with amplitudes as the square root of power."""
+    linear = gain * np.asarray(amplitude, dtype=float)
+    return linear / (1 + (linear / saturation) ** (2 * smoothness)) ** (1 / (2 * smoothness))
+
+
+def am_am(amplitude, gain, saturation, smoothness, expansion):
+    """Rapp AM-AM whose linear gain rises with drive as sqrt(1 + (a/expansion)^2).
+
+    The rise stands for the class C pair and the class AB bias point turning on with drive.
+    """
+    amplitude = np.asarray(amplitude, dtype=float)
+    return rapp(amplitude * np.sqrt(1 + (amplitude / expansion) ** 2), gain, saturation, smoothness)
+
+
+def saleh_phase(amplitude, alpha, beta, offset):
+    """AM-PM of the Saleh form in degrees, with an offset for the absolute phase."""
+    square = np.asarray(amplitude, dtype=float) ** 2
+    return offset + alpha * square / (1 + beta * square)
+
+
+def supply_current(output, idle, linear, square):
+    """Supply current against the output amplitude, as the fundamental drain current sets it."""
+    output = np.asarray(output, dtype=float)
+    return idle + linear * output + square * output ** 2
+
+
+def amplitude(power_dbm):
+    return math.sqrt(1e-3 * 10 ** (power_dbm / 10))
+
+
+def dbm(power_w):
+    if not power_w > 0:
+        raise ModelError(f"power {power_w!r} W has no dBm")
+    return 10 * math.log10(power_w / 1e-3)
+
+
+# sweep files
+
+def write_sweep(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(SWEEP_COLUMNS)
+        for row in rows:
+            writer.writerow([f"{row[name]:.9g}" for name in SWEEP_COLUMNS])
+
+
+def read_sweep(path):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if not lines or tuple(lines[0]) != SWEEP_COLUMNS:
+        raise ModelError(f"{path} does not begin with the columns {','.join(SWEEP_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(SWEEP_COLUMNS):
+            raise ModelError(f"{path} line {number} has {len(line)} fields, not {len(SWEEP_COLUMNS)}")
+        try:
+            values = [float(field) for field in line]
+        except ValueError as error:
+            raise ModelError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path} line {number} holds a value that is not finite")
+        rows.append(dict(zip(SWEEP_COLUMNS, values)))
+    return rows
+
+
+# fits
+
+EXPANSION_BOUNDS = (1e-4, 10.0)
+BETA_GRID = np.concatenate([[0.0], np.logspace(-2, 7, 181)])
+
+
+def fit_am_am(drive, output):
+    """Least squares in dB from several starts, each parameter positive and the expansion bounded."""
+    def error(log_parameters):
+        return 20 * np.log10(am_am(drive, *np.exp(log_parameters)) / output)
+
+    low = np.log([1e-3, 1e-5, 0.2, EXPANSION_BOUNDS[0]])
+    high = np.log([1e5, 1e2, 50.0, EXPANSION_BOUNDS[1]])
+    best = None
+    for expansion in (1e-3, 1e-2, 1e-1, 1.0):
+        start = np.log([output[0] / drive[0], output.max() * 1.2, 2.0, expansion])
+        result = optimize.least_squares(error, start, bounds=(low, high), max_nfev=5000)
+        if result.status > 0 and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise ModelError("the AM-AM fit did not converge from any start")
+    return [float(value) for value in np.exp(best.x)], float(np.sqrt(np.mean(best.fun ** 2)))
+
+
+def fit_am_pm(drive, phase):
+    """Saleh AM-PM, linear in alpha and the offset for each beta of a grid."""
+    square = drive ** 2
+    best = None
+    for beta in BETA_GRID:
+        basis = np.vstack([square / (1 + beta * square), np.ones_like(square)]).T
+        (alpha, offset), *_ = np.linalg.lstsq(basis, phase, rcond=None)
+        residual = saleh_phase(drive, alpha, beta, offset) - phase
+        cost = float(np.sum(residual ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, float(alpha), float(beta), float(offset))
+    cost, alpha, beta, offset = best
+    return [alpha, beta, offset], math.sqrt(cost / len(drive))
+
+
+def fit(rows):
+    """Rapp, Saleh and supply-current parameters from a drive sweep at the primary of T3."""
+    drives = sorted(row["drive_dbm"] for row in rows)
+    if len(rows) < len(DRIVES_DBM) or len(set(drives)) != len(drives):
+        raise ModelError(f"a fit needs {len(DRIVES_DBM)} distinct drive points, not {len(rows)}")
+    if any(row["primary_w"] <= 0 or row["supply_a"] <= 0 for row in rows):
+        raise ModelError("a sweep point has no output power or no supply current")
+    rows = sorted(rows, key=lambda row: row["drive_dbm"])
+    drive = np.array([amplitude(row["drive_dbm"]) for row in rows])
+    output = np.sqrt([row["primary_w"] for row in rows])
+    phase = np.unwrap(np.radians([row["phase_deg"] for row in rows])) * 180 / math.pi
+    supply = np.array([row["supply_a"] for row in rows])
+
+    (gain, saturation, smoothness, expansion), amam_rms_db = fit_am_am(drive, output)
+    (alpha, beta, offset), ampm_rms_deg = fit_am_pm(drive, phase)
+
+    basis = np.vstack([np.ones_like(output), output, output ** 2]).T
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, supply, rcond=None)
+    if rank < 3:
+        raise ModelError("the supply-current fit is singular")
+    idle, linear, square = (float(value) for value in coefficients)
+
+    parameters = {
+        "gain": gain, "saturation": saturation, "smoothness": smoothness, "expansion": expansion,
+        "alpha": alpha, "beta": beta, "offset": offset,
+        "idle": idle, "linear": linear, "square": square,
+        "amam_rms_db": amam_rms_db, "ampm_rms_deg": ampm_rms_deg,
+    }
+    if not all(math.isfinite(value) for value in parameters.values()):
+        raise ModelError("a fitted parameter is not finite")
+    return parameters
+
+
+# records
+
+def output_amplitude(parameters, drive):
+    return am_am(drive, parameters["gain"], parameters["saturation"], parameters["smoothness"],
+                 parameters["expansion"])
+
+
+def output_w(parameters, drive_dbm, efficiency):
+    """Power into the load at a single-tone drive."""
+    return efficiency * float(output_amplitude(parameters, amplitude(drive_dbm))) ** 2
+
+
+def pae_pct(parameters, drive_dbm, efficiency, vdd):
+    wave = float(output_amplitude(parameters, amplitude(drive_dbm)))
+    supply = float(supply_current(wave, parameters["idle"], parameters["linear"], parameters["square"]))
+    return measure.pae_pct(output_w=efficiency * wave ** 2,
+                           input_w=1e-3 * 10 ** (drive_dbm / 10),
+                           supply_w=vdd * supply)
+
+
+def compression_input(parameters, compression_db=1.0):
+    """Drive amplitude at which the gain has fallen compression_db below its small-signal value.
+
+    The gain may first rise with drive, so the search starts above the drive of greatest gain.
+    """
+    grid = np.logspace(-6, 1, 1401)
+    gain = output_amplitude(parameters, grid) / grid
+    target = parameters["gain"] * 10 ** (-compression_db / 20)
+    peak = int(np.argmax(gain))
+    below = np.nonzero(gain[peak:] < target)[0]
+    if not len(below):
+        raise ModelError("the gain never falls by the compression step")
+    upper = peak + int(below[0])
+    return optimize.brentq(lambda drive: float(output_amplitude(parameters, drive)) / drive - target,
+                           grid[upper - 1], grid[upper], xtol=1e-12)
+
+
+def output_compression_dbm(parameters, efficiency):
+    wave = float(output_amplitude(parameters, compression_input(parameters)))
+    return dbm(efficiency * wave ** 2)
+
+
+def two_tone(parameters, tone_w, efficiency, points=256):
+    """Tone and third-order line powers at the load for two equal tones of available power tone_w.
+
+    The model has no memory, so the result does not depend on the tone spacing.
+    """
+    turn = 2j * math.pi * np.arange(points) / points
+    envelope = math.sqrt(tone_w) * (np.exp(turn) + np.exp(-turn))
+    magnitude = np.abs(envelope)
+    wave = output_amplitude(parameters, magnitude)
+    phase = np.radians(saleh_phase(magnitude, parameters["alpha"], parameters["beta"], 0.0))
+    direction = np.where(magnitude > 0, envelope / np.where(magnitude > 0, magnitude, 1), 0)
+    output = math.sqrt(efficiency) * wave * direction * np.exp(1j * phase)
+    lines = np.fft.fft(output) / points
+    tones = abs(lines[1]) ** 2 + abs(lines[-1]) ** 2
+    third = max(abs(lines[3]) ** 2, abs(lines[-3]) ** 2)
+    return tones, third
+
+
+def imd3_dbc(parameters, efficiency, reference_dbm=TEST_DBM, backoff_db=BACKOFF_DB):
+    """IMD3 with the two tones together backoff_db below the single-tone output at reference_dbm."""
+    target_w = output_w(parameters, reference_dbm, efficiency) * 10 ** (-backoff_db / 10)
+
+    def excess(log_tone_w):
+        return math.log10(two_tone(parameters, 10 ** log_tone_w, efficiency)[0] / target_w)
+
+    high = math.log10(1e-3 * 10 ** (reference_dbm / 10))
+    low = high - 6
+    if excess(low) > 0 or excess(high) < 0:
+        raise ModelError("the two-tone level cannot be bracketed")
+    tone_w = 10 ** optimize.brentq(excess, low, high, xtol=1e-9)
+    tones, third = two_tone(parameters, tone_w, efficiency)
+    return 10 * math.log10(third / (tones / 2))
+
+
+# simulation
+
+def deck_text(*, header, cells, top, mode, drive_dbm, raw):
+    mode_source = "vmode mode 0 pwl(0 0 1n 0 1.1n {vdd})" if mode == "hp" else "vmode mode 0 0"
+    lines = [
+        f"igloo-drive model point, {mode}, {drive_dbm:g} dBm",
+        f".include {header}",
+        f".include {ROOT / 'spice/transformers.spice'}",
+        *(f".include {path}" for path in cells),
+        f".include {ROOT / 'benches/supply.spice'}",
+        f"xdut rf_in rf_out en mode iref vdd 0 {top}",
+        f".include {ROOT / 'benches/source.spice'}",
+        f"bemf emf 0 v = sqrt(0.4*pwr(10, {drive_dbm:.6g}/10)) * min(time/20n, 1) * sin(6.283185307*2.4e9*time)",
+        "ven en 0 pwl(0 0 1n 0 1.1n {vdd})",
+        mode_source,
+        ".control",
+        "save time v(emf) v(rf_out) i(vsup) v(vsupply) v(xdut.outp) v(xdut.outn) "
+        "i(v.xdut.vsense_p) i(v.xdut.vsense_n)",
+        f"tran 1p {STOP_TIME} 0 2p",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
+    return vectors(folder / f"{name}.raw")
+
+
+def primary_point(data):
+    """Fundamental power into T3's primary, its phase against the source, and the supply current."""
+    time = data["time"]
+    start = last_window(data)
+    power = 0.0
+    for side in ("p", "n"):
+        wave = measure.fundamental(time, voltage(data, f"xdut.out{side}"), start, WINDOW_CYCLES)
+        drain = measure.fundamental(time, current(data, f"v.xdut.vsense_{side}"), start, WINDOW_CYCLES)
+        power -= 0.5 * (wave * np.conj(drain)).real
+    differential = measure.fundamental(time, voltage(data, "xdut.outp") - voltage(data, "xdut.outn"),
+                                       start, WINDOW_CYCLES)
+    source = measure.fundamental(time, voltage(data, "emf"), start, WINDOW_CYCLES)
+    stop = start + WINDOW_CYCLES / measure.F0
+    supply = -measure.window_mean(time, current(data, "vsup"), start, stop)
+    return power, math.degrees(np.angle(differential / source)), supply
+
+
+def sweep_jobs(folder, header, netlist):
+    schematic = [ROOT / "build/sch/igloo_drive_sch.spice"]
+    configured = [Path(netlist), ROOT / "spice/igloo_drive.spice"]
+    jobs = []
+    for mode in MODES:
+        for drive in DRIVES_DBM:
+            name = f"sweep_{mode}_{drive:+g}dbm"
+            jobs.append((mode, drive, name, deck_text(header=header, cells=schematic, top="igloo_drive_sch",
+                                                      mode=mode, drive_dbm=drive, raw=f"{name}.raw")))
+        name = f"transistors_{mode}"
+        jobs.append((mode, None, name, deck_text(header=header, cells=configured, top="igloo_drive",
+                                                 mode=mode, drive_dbm=TEST_DBM, raw=f"{name}.raw")))
+    return jobs
+
+
+def run(folder, header, netlist, vdd, workers):
+    for path in (Path(header), Path(netlist), ROOT / "build/sch/igloo_drive_sch.spice"):
+        if not path.is_file():
+            raise ModelError(f"missing {path}")
+    jobs = sweep_jobs(folder, header, netlist)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda job: simulate(folder, job[2], job[3]), jobs))
+
+    efficiency = optimum_efficiency(COUPLING, WINDING_Q, WINDING_Q)
+    records = {"vdd": vdd, "efficiency": efficiency, "modes": {}}
+    for mode in MODES:
+        rows = []
+        transistors = None
+        for (job_mode, drive, _, _), data in zip(jobs, results):
+            if job_mode != mode:
+                continue
+            if drive is None:
+                output_dbm, pae, supply_w = drive_figures(data, last_window(data))
+                primary_w, _, _ = primary_point(data)
+                transistors = {"pout_dbm": output_dbm, "pae_pct": pae, "primary_dbm": dbm(primary_w)}
+                continue
+            power, phase, supply = primary_point(data)
+            rows.append({"drive_dbm": drive, "primary_w": power, "phase_deg": phase, "supply_a": supply})
+        write_sweep(folder / f"sweep_{mode}.csv", rows)
+        parameters = fit(read_sweep(folder / f"sweep_{mode}.csv"))
+        model_dbm = dbm(output_w(parameters, TEST_DBM, efficiency))
+        records["modes"][mode] = {
+            "parameters": parameters,
+            "transistors": transistors,
+            "pout_dbm": model_dbm,
+            "pae_pct": pae_pct(parameters, TEST_DBM, efficiency, vdd),
+            "primary_dbm": dbm(output_w(parameters, TEST_DBM, 1.0)),
+            "op1db_dbm": output_compression_dbm(parameters, efficiency),
+            "imd3_dbc": imd3_dbc(parameters, efficiency),
+            "error_db": abs(model_dbm - transistors["pout_dbm"]),
+        }
+    return records
+
+
+def backoff_record(parameters, efficiency, vdd):
+    """PAE at output back-off from the single-tone output at the test drive."""
+    reference = dbm(output_w(parameters, TEST_DBM, efficiency))
+    record = []
+    for backoff in (0, 3, 6, 9, 12):
+        def excess(drive_dbm):
+            return dbm(output_w(parameters, drive_dbm, efficiency)) - (reference - backoff)
+        drive = optimize.brentq(excess, DRIVES_DBM[0] - 20, TEST_DBM) if backoff else TEST_DBM
+        record.append((backoff, drive, pae_pct(parameters, drive, efficiency, vdd)))
+    return record
+
+
+def report(records):
+    efficiency = records["efficiency"]
+    print(f"eta_formula_db = {10 * math.log10(efficiency):.6g}")
+    for mode in MODES:
+        record = records["modes"][mode]
+        print(f"err_{mode}_db = {record['error_db']:.6g}")
+        print(f"model_pout_{mode}_dbm = {record['pout_dbm']:.6g}")
+        print(f"transistor_pout_{mode}_dbm = {record['transistors']['pout_dbm']:.6g}")
+        print(f"model_primary_{mode}_dbm = {record['primary_dbm']:.6g}")
+        print(f"transistor_primary_{mode}_dbm = {record['transistors']['primary_dbm']:.6g}")
+        print(f"model_pae_{mode}_pct = {record['pae_pct']:.6g}")
+        print(f"transistor_pae_{mode}_pct = {record['transistors']['pae_pct']:.6g}")
+        print(f"amam_rms_{mode}_db = {record['parameters']['amam_rms_db']:.6g}")
+        print(f"ampm_rms_{mode}_deg = {record['parameters']['ampm_rms_deg']:.6g}")
+        for backoff, _, pae in backoff_record(record["parameters"], efficiency, records["vdd"])[1:]:
+            print(f"pae_backoff_{backoff}db_{mode}_pct = {pae:.6g}")
+    print(f"op1db_dbm = {records['modes']['hp']['op1db_dbm']:.6g}")
+    print(f"imd3_dbc = {records['modes']['hp']['imd3_dbc']:.6g}")
+    print(f"op1db_lp_dbm = {records['modes']['lp']['op1db_dbm']:.6g}")
+    print(f"imd3_lp_dbc = {records['modes']['lp']['imd3_dbc']:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m igloo.model")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--workers", type=int, default=4)
+    arguments = parser.parse_args(argv)
+    missing = [name for name in ("folder", "header", "netlist", "vdd") if getattr(arguments, name) is None]
+    if missing:
+        print(f"error: no {', '.join(missing)} (set by signoff in SIGNOFF_DIR, _HEADER, _NETLIST and _VDD)",
+              file=sys.stderr)
+        return 1
+    folder = Path(arguments.folder)
+    try:
+        records = run(folder, arguments.header, arguments.netlist, float(arguments.vdd), arguments.workers)
+        (folder / "model.json").write_text(json.dumps(records, indent=1))
+        report(records)
+    except (ModelError, RawError, measure.MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
