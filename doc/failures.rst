@@ -346,7 +346,107 @@ is where the two-tone record at 6 dB back-off sits. The model now lets the Rapp 
 rise with drive as the square root of 1 + (a/a_x)^2, one more parameter, and the same scratch sweep
 sat within 0.5 dB at every point and 0.01 dB at 3 dBm. The Saleh AM-PM fit also ran out of
 evaluations at ss, because the phase swings at low drive and then stays flat, which drives its beta
-without bound. It is now solved in closed form for alpha and the offset on a grid of beta. The
+without bound. It is now solved in closed form for alpha and the offset on a grid of beta, refined
+between grid points. A first grid that ran to beta = 1e7 let the fit at tt and ss put a phase step
+below the lowest drive, an extrapolation that made imd3_dbc read 0.3 to 0.7 dB better at ss, so
+the grid now stops where the knee reaches the lowest drive point. The
 supply current, first a quadratic in drive, overshot by 12 mA at 3 dBm in the scratch sweep and
 set the model's PAE 4 points low. It is now a quadratic in the output amplitude, since the drain
 current's fundamental sets the DC current of a class AB and C stage, and came within 1.2 mA.
+
+Crossed corners missed at the slow low-capacitance and fast high-supply ends
+-----------------------------------------------------------------------------
+
+``make crossed`` missed three rows outside the specification's corners (doc/crossed_corners.rst):
+gain_lp = 13.83 dB at ss, 1.35 V, 85 C and flat_lp = 3.05 dB at ss, 1.65 V, -40 C, both with low
+resistors and capacitors, and pq_lp = 40.05 mW at ff, 1.65 V, 85 C with low resistors and
+capacitors. The band sweeps of ``signoff sim`` on a copy of the configuration with those corners
+show the first two. With low MIM values the interstage peaks at 2.46 to 2.48 GHz and its least
+gain in the band is at 2.2 GHz, while the specification's slow corner, whose capacitors are high,
+peaks at 2.38 to 2.41 GHz and is least at 2.7 GHz. The slow, hot, low-supply point then has the
+least gain of any, and the low resistors lower the shunts' Q as well. An operating point of the
+schematic copies at ff, 85 C shows the third. The main pair's drains follow vdd through the
+cascode, whose gate sits at vdd, and rise from 0.53 to 0.77 V between 1.35 and 1.65 V, while the
+replica's drain stays at its gate, 0.68 V. Short-channel DIBL then raises the main pair's idle
+current by 32 % (6.26 to 8.25 mA a side) and the driver's, whose drains follow vdd through the
+drop, by 20 %. The bias mirror itself moves by 2.7 %.
+
+Three attempts were run on a copy with ``signoff sim`` at the failing points and at the
+specification's points nearest to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - gain_lp, ss low RC, 1.35 V, 85 C
+     - flat_lp, ss low RC, 1.65 V, -40 C
+     - pq_lp, ff, 1.65 V, 85 C
+     - flat_hp, ss, 1.65 V, -40 C (specification)
+   * - as designed
+     - 13.83 dB
+     - 3.05 dB
+     - 40.05 mW
+     - 2.78 dB
+   * - 1: interstage centred lower, C5 11.55 um and C6 4.7 um square
+     - 14.06 dB
+     - 2.995 dB
+     - 40.05 mW
+     - 2.92 dB
+   * - 2: as 1, with ib_main 3 % lower (97 mirror units)
+     - 13.71 dB
+     - 2.995 dB
+     - 39.32 mW
+     - 2.90 dB
+   * - 3: as 1, with ib_drv 4.7 % lower (61 mirror units)
+     - 13.82 dB
+     - 2.998 dB
+     - 39.64 mW
+     - 2.93 dB
+
+The gain at ss, 1.35 V, 85 C falls by about 0.12 dB for each percent less main current and
+0.05 dB for each percent less driver current, while pq_lp at ff, 1.65 V, 85 C falls by 0.24 and
+0.09 mW. The bias therefore cannot hold both ends, and the retune that fixes the slow end with
+0.005 dB to spare cuts the margin of the specification's own flat_hp at ss from 0.22 to 0.08 dB.
+The design keeps its tuning and bias, and the three rows stay on the pending list. The fix that
+reaches the cause is replicas whose drains track the amplifier drains over supply (a thick-oxide
+replica cascode with its gate at vdd under the main replica, and the driver replica fed through a
+scaled copy of the drop). That changes the drawn core and the bias architecture, so it is left for
+a design that goes through the review again.
+
+Two-tone IMD3 short of the stretch row at ss
+--------------------------------------------
+
+The run of ``signoff run signoff/igloo_drive.toml`` that signed this design off gave imd3_dbc =
+-24.78 dBc at ss from the model, against the stretch row's -25 dBc, and -29.5 and -30.1 dBc at tt and
+ff. At 6 dB of output back-off the two tones sweep the envelope through the drive range where the
+stage expands (about 3 dB of gain from -20 to -10 dBm at ss) and where the phase at T3's primary
+moves by 21 degrees (-80 to -59 degrees between the -20 and -10 dBm points of the sweep). The
+expansion is the class AB main pair's current rising with drive, since low-power mode, with the
+auxiliary pair off, gives -23.3 dBc at the same corner. Three attempts were recorded with
+``signoff sim`` on copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - imd3_dbc at ss
+     - pq_lp at tt, 1.65 V, 85 C
+   * - as designed, AM-PM knee free (the first model)
+     - -25.09 dBc
+     - 35.76 mW
+   * - as designed, AM-PM knee held inside the sweep (the model as it stands)
+     - -24.78 dBc
+     - 35.76 mW
+   * - ib_main 10 % higher (110 mirror units)
+     - -25.65 dBc
+     - 38.10 mW
+   * - ib_main 20 % higher (120 mirror units)
+     - -26.51 dBc
+     - 40.43 mW
+
+The first figure came from an AM-PM fit that put a phase step below the lowest drive point (entry
+above), so it is not counted. More main current flattens the expansion and meets the stretch row,
+but 10 % more takes 2.3 mW of the binding quiescent row's margin, leaving 1.9 mW, and moves the
+crossed fast corner's quiescent miss further out, while 20 % misses pq_lp itself. The design keeps
+its bias, because the stretch row gates nothing and pq_lp is binding. The row stays on the pending
+list with its best figure.

@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DRIVES_DBM = (-20.0, -10.0, -4.0, 0.0, 6.0)
 TEST_DBM = 3.0
 BACKOFF_DB = 6.0
-TONE_SPACING_HZ = 10e6
 COUPLING = 0.7
 WINDING_Q = 12.0
 MODES = ("hp", "lp")
@@ -48,7 +47,7 @@ def rapp(amplitude, gain, saturation, smoothness):
 def am_am(amplitude, gain, saturation, smoothness, expansion):
     """Rapp AM-AM whose linear gain rises with drive as sqrt(1 + (a/expansion)^2).
 
-    The rise stands for the class C pair and the class AB bias point turning on with drive.
+    The rise stands for the class C pair turning on and the class AB pair's current rising with drive.
     """
     amplitude = np.asarray(amplitude, dtype=float)
     return rapp(amplitude * np.sqrt(1 + (amplitude / expansion) ** 2), gain, saturation, smoothness)
@@ -111,7 +110,6 @@ def read_sweep(path):
 # fits
 
 EXPANSION_BOUNDS = (1e-4, 10.0)
-BETA_GRID = np.concatenate([[0.0], np.logspace(-2, 7, 181)])
 
 
 def fit_am_am(drive, output):
@@ -133,17 +131,31 @@ def fit_am_am(drive, output):
 
 
 def fit_am_pm(drive, phase):
-    """Saleh AM-PM, linear in alpha and the offset for each beta of a grid."""
+    """Saleh AM-PM, linear in alpha and the offset for each beta, with beta searched on a grid and then refined.
+
+    The search stops where the knee of the phase curve reaches the lowest drive, so that the fit
+    cannot place a step below the sweep.
+    """
     square = drive ** 2
-    best = None
-    for beta in BETA_GRID:
+
+    def solve(beta):
         basis = np.vstack([square / (1 + beta * square), np.ones_like(square)]).T
         (alpha, offset), *_ = np.linalg.lstsq(basis, phase, rcond=None)
         residual = saleh_phase(drive, alpha, beta, offset) - phase
-        cost = float(np.sum(residual ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, float(alpha), float(beta), float(offset))
-    cost, alpha, beta, offset = best
+        return float(np.sum(residual ** 2)), float(alpha), float(offset)
+
+    grid = np.concatenate([[0.0], np.geomspace(1e-2, 1 / square.min(), 161)])
+    costs = [solve(beta)[0] for beta in grid]
+    index = int(np.argmin(costs))
+    beta = float(grid[index])
+    if index > 0:
+        low = math.log(grid[max(index - 1, 1)])
+        high = math.log(grid[min(index + 1, len(grid) - 1)])
+        refined = optimize.minimize_scalar(lambda log_beta: solve(math.exp(log_beta))[0], bounds=(low, high),
+                                           method="bounded", options={"xatol": 1e-10})
+        if refined.fun < costs[index]:
+            beta = math.exp(refined.x)
+    cost, alpha, offset = solve(beta)
     return [alpha, beta, offset], math.sqrt(cost / len(drive))
 
 
@@ -289,6 +301,10 @@ def simulate(folder, name, deck):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
+    # ngspice can exit 0 after an error in a control block, so its log is read as well
+    errors = [line for line in (folder / f"{name}.log").read_text().splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise ModelError(f"ngspice reported {errors[0]!r} on {path}")
     return vectors(folder / f"{name}.raw")
 
 

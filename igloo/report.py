@@ -27,7 +27,12 @@ def values(path):
                 value = float(record["value"])
             except ValueError as error:
                 raise MeasureError(f"unparsed value {record['value']!r} of {record['row']}") from error
-            found.setdefault(record["row"], {})[record["where"]] = (value, record["netlist"])
+            # a statistic row can print two values at one place (mean less and plus 3 sigma), so both are kept
+            place = found.setdefault(record["row"], {})
+            where = record["where"]
+            while where in place:
+                where = f"{record['where']} ({len(place) + 1})"
+            place[where] = (value, record["netlist"])
     return found
 
 
@@ -59,6 +64,48 @@ def table(config, extracted_csv, schematic_csv):
     return "\n".join(lines)
 
 
+def source(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench == "eta":
+        return "lumped netlist"
+    if bench.endswith("_sch"):
+        return "schematic"
+    return "extracted core"
+
+
+def datasheet(config, values_csv):
+    """Every row with its limit, worst figure, where it falls and where the figure comes from, as an RST list-table."""
+    measured = values(values_csv)
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Worst", "     - Where", "     - From"]
+    for spec in rows(config):
+        name = spec["name"]
+        unit = spec.get("unit", "")
+        if "min" in spec or "max" in spec:
+            better = "higher" if "min" in spec else "lower"
+            limit = f"at least {spec['min']:g} {unit}" if "min" in spec else f"at most {spec['max']:g} {unit}"
+            figure, where = worst_cell(measured, name, better)
+            figure = f"{figure} {unit}" if where else figure
+        else:
+            limit = "none"
+            found = measured.get(name, {})
+            figure = " and ".join(f"{number(value)} {unit}" for value, _ in found.values()) or "not run"
+            where = ", ".join(dict.fromkeys(place.split(" (")[0] for place in found))
+        notes = []
+        if spec.get("stretch"):
+            notes.append("stretch")
+        if "samples" in spec:
+            notes.append(f"{spec.get('statistic', 'each')} of {spec['samples']} samples")
+        if notes:
+            limit = f"{limit.strip()}, {', '.join(notes)}"
+        cells = [name, limit.strip(), figure.strip(), where, source(spec)]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
 def brief(config, values_csv):
     """Row, limit and figure of a run at one point, as plain columns."""
     measured = values(values_csv)
@@ -79,10 +126,13 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/igloo_drive/spec/values.csv")
     parser.add_argument("--schematic", default="build/schematic/spec/values.csv")
     parser.add_argument("--brief", action="store_true", help="one run's figures beside their limits")
+    parser.add_argument("--datasheet", action="store_true", help="every row as an RST table with its source")
     arguments = parser.parse_args(argv)
     try:
         if arguments.brief:
             print(brief(arguments.config, arguments.values))
+        elif arguments.datasheet:
+            print(datasheet(arguments.config, arguments.values))
         else:
             print(table(arguments.config, arguments.values, arguments.schematic))
     except (OSError, KeyError, MeasureError, tomllib.TOMLDecodeError) as error:

@@ -50,3 +50,22 @@ def test_brief_puts_each_figure_beside_its_limit(tmp_path):
     lines = report.brief(config, values).splitlines()
     assert lines[1].split() == ["pout", "at", "least", "14", "18.100", "dBm"]
     assert lines[2].split() == ["vpeak", "at", "most", "1.95", "1.700", "V"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_datasheet_names_worst_and_source_in_both_orders(tmp_path, order):
+    records = ["pout,tt temp=27 vdd=1.5,16.2,dBm,schematic", "pout,ss temp=85 vdd=1.35,12.8,dBm,schematic",
+               "vpeak,ff temp=-40 vdd=1.65,1.7,V,schematic", "vpeak,tt temp=-40 vdd=1.65,1.8,V,schematic"][::order]
+    config, values, _ = write(tmp_path, records)
+    text = report.datasheet(config, values)
+    assert "   * - pout\n     - at least 14 dBm\n     - 12.800 dBm\n     - ss temp=85 vdd=1.35\n     - extracted core" in text
+    assert "   * - vpeak\n     - at most 1.95 V\n     - 1.800 V\n     - tt temp=-40 vdd=1.65\n     - extracted core" in text
+
+
+def test_datasheet_keeps_both_values_of_a_statistic_row(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "imbalance"\nfigure = "quiescent.imbalance_pct"\nunit = "%"\nstretch = true\nsamples = 30\nstatistic = "3sigma"\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\nimbalance,"tt, 3sigma of 30 samples",-2.97,%,schematic\n'
+                                         'imbalance,"tt, 3sigma of 30 samples",3.04,%,schematic\n')
+    text = report.datasheet(tmp_path / "config.toml", tmp_path / "values.csv")
+    assert "     - -2.970 % and 3.040 %\n     - tt, 3sigma of 30 samples\n" in text

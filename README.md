@@ -30,41 +30,47 @@ The table was printed by `python3 -m igloo.report` from the values of the two ru
 is the worst over every corner. signoff labels the extracted run's values "schematic" in its own
 tables because three of the four cells have no layout. The rows ending in _sch run on renamed
 schematic copies of every cell, so their extracted column holds schematic figures, and `make
-schematic` does not repeat them. Where a row is bounded at tt alone (pq_lp, function_tt), `make
-schematic` runs it at all three corners, so its schematic column may name ss or ff.
+schematic` does not repeat them. The eta row runs on the lumped output network alone, and the two
+model rows compare the Python model, fitted to the schematic copies, with the extracted core, so
+`make schematic` runs none of them. Where a row is bounded at tt alone (pq_lp, function_tt), `make
+schematic` runs it at all three corners, so its schematic column may name ss or ff. Both runs were
+made on the circuits and benches of this commit.
 
 | Row | Limit | Extracted core | Where | Schematic | Where |
 |---|---|---|---|---|---|
-| pout_hp | at least 14 dBm | 16.037 | ss temp=85 vdd=1.35 | 15.380 | ss temp=85 vdd=1.35 |
-| pae_hp | at least 22 % | 30.955 | ss temp=85 vdd=1.35 | 28.614 | ss temp=85 vdd=1.35 |
-| pout_lp | at least 8 dBm | 13.119 | ss temp=85 vdd=1.35 | 11.358 | ss temp=85 vdd=1.35 |
-| pae_lp | at least 12 % | 24.569 | ss temp=85 vdd=1.35 | 18.275 | ss temp=85 vdd=1.35 |
-| gain_hp | at least 14 dB | 15.697 | tt temp=85 vdd=1.35 | 14.811 | ff temp=85 vdd=1.35 |
-| gain_lp | at least 14 dB | 14.837 | ff temp=85 vdd=1.35 | 13.792 | ff temp=85 vdd=1.35 |
-| flat_hp | at most 3 dB | 2.783 | ss temp=-40 vdd=1.65 | 5.471 | ff temp=85 vdd=1.35 |
-| flat_lp | at most 3 dB | 2.819 | ff temp=-40 vdd=1.65 | 5.896 | ff temp=85 vdd=1.35 |
-| k_hp | at least 1 | 11.483 | ff temp=-40 vdd=1.65 | 84.134 | ff temp=-40 vdd=1.65 |
-| k_lp | at least 1 | 10.604 | ff temp=-40 vdd=1.65 | 87.815 | ff temp=-40 vdd=1.65 |
+| pout_hp | at least 14 dBm | 16.037 | ss temp=85 vdd=1.35 | 15.410 | ss temp=85 vdd=1.35 |
+| pae_hp | at least 22 % | 30.955 | ss temp=85 vdd=1.35 | 28.690 | ss temp=85 vdd=1.35 |
+| pout_lp | at least 8 dBm | 13.119 | ss temp=85 vdd=1.35 | 11.445 | ff temp=85 vdd=1.35 |
+| pae_lp | at least 12 % | 24.569 | ss temp=85 vdd=1.35 | 18.382 | ff temp=85 vdd=1.35 |
+| gain_hp | at least 14 dB | 15.697 | tt temp=85 vdd=1.35 | 14.450 | ff temp=85 vdd=1.35 |
+| gain_lp | at least 14 dB | 14.837 | ff temp=85 vdd=1.35 | 13.428 | ff temp=85 vdd=1.35 |
+| flat_hp | at most 3 dB | 2.783 | ss temp=-40 vdd=1.65 | 5.511 | ff temp=85 vdd=1.35 |
+| flat_lp | at most 3 dB | 2.819 | ff temp=-40 vdd=1.65 | 5.930 | ff temp=85 vdd=1.35 |
+| k_hp | at least 1 | 11.483 | ff temp=-40 vdd=1.65 | 88.670 | ff temp=-40 vdd=1.65 |
+| k_lp | at least 1 | 10.604 | ff temp=-40 vdd=1.65 | 92.604 | ff temp=-40 vdd=1.65 |
 | delta_hp | at most 1 | 0.968 | ss temp=-40 vdd=1.65 | 0.967 | ss temp=85 vdd=1.35 |
 | delta_lp | at most 1 | 0.968 | ss temp=-40 vdd=1.65 | 0.967 | ss temp=85 vdd=1.35 |
-| k_hp_sch | at least 1 | 84.134 | ff temp=-40 vdd=1.65 | not run |  |
-| k_lp_sch | at least 1 | 87.815 | ff temp=-40 vdd=1.65 | not run |  |
-| delta_hp_sch | at most 1 | 0.967 | ss temp=85 vdd=1.35 | not run |  |
-| delta_lp_sch | at most 1 | 0.967 | ss temp=85 vdd=1.35 | not run |  |
-| vpeak_1v8 | at most 1.95 V | 1.809 | ff temp=-40 vdd=1.65 | 1.895 | ff temp=-40 vdd=1.65 |
-| vpeak_5v0 | at most 5 V | 3.295 | ff temp=-40 vdd=1.65 | 3.238 | ff temp=-40 vdd=1.65 |
-| pq_lp | at most 40 mW | 35.762 | tt temp=85 vdd=1.65 | 40.935 | ff temp=85 vdd=1.65 |
+| k_hp_sch | at least 1 | 11.186 | ff temp=-40 vdd=1.65 | not run |  |
+| k_lp_sch | at least 1 | 10.304 | ff temp=-40 vdd=1.65 | not run |  |
+| delta_hp_sch | at most 1 | 0.968 | ss temp=-40 vdd=1.65 | not run |  |
+| delta_lp_sch | at most 1 | 0.968 | ss temp=-40 vdd=1.65 | not run |  |
+| vpeak_1v8 | at most 1.95 V | 1.809 | ff temp=-40 vdd=1.65 | 1.896 | ff temp=-40 vdd=1.65 |
+| vpeak_5v0 | at most 5 V | 3.295 | ff temp=-40 vdd=1.65 | 3.234 | ff temp=-40 vdd=1.65 |
+| pq_lp | at most 40 mW | 35.762 | tt temp=85 vdd=1.65 | 40.013 | ff temp=85 vdd=1.65 |
 | quiet | at most -54 dBV | -86.389 | ff | -86.390 | ff |
-| function_tt | at least 14 dBm | 18.110 | tt | 16.210 | ss |
-| function | at least 14 dBm | 16.912 | ss | 16.210 | ss |
-| startup | at most 0.1 dB | 0.0002112 | tt | 0.0003265 | ss |
-| spur_hp | at most -40 dBc | -73.347 | ss temp=-40 vdd=1.35 | -71.974 | ss temp=-40 vdd=1.35 |
-| spur_lp | at most -40 dBc | -46.639 | ss temp=85 vdd=1.35 | -43.819 | ss temp=85 vdd=1.65 |
-| spur_cm_hp | at most -40 dBV | -51.824 | ss temp=85 vdd=1.65 | -51.957 | ss temp=85 vdd=1.65 |
-| spur_cm_lp | at most -40 dBV | -45.341 | ss temp=85 vdd=1.65 | -45.460 | ss temp=85 vdd=1.65 |
-| spur_function | at most -40 dBc | -94.369 | tt | -94.336 | ss |
-| zcm_hp | at most 6.5 ohm | 5.533 | ff | 5.552 | ff |
-| zcm_lp | at most 6.5 ohm | 5.539 | ff | 5.562 | ff |
+| function_tt | at least 14 dBm | 18.110 | tt | 16.232 | ss |
+| function | at least 14 dBm | 16.912 | ss | 16.232 | ss |
+| startup | at most 0.1 dB | 0.0002112 | tt | 0.0003945 | ss |
+| eta | at most 0.2 dB | 0.02633 | ff | not run |  |
+| model_hp | at most 0.5 dB | 0.166 | ss | not run |  |
+| model_lp | at most 0.5 dB | 0.283 | ss | not run |  |
+| spur_hp | at most -40 dBc | -73.347 | ss temp=-40 vdd=1.35 | -72.032 | ss temp=-40 vdd=1.35 |
+| spur_lp | at most -40 dBc | -46.639 | ss temp=85 vdd=1.35 | -43.918 | ss temp=85 vdd=1.65 |
+| spur_cm_hp | at most -40 dBV | -51.824 | ss temp=85 vdd=1.65 | -51.955 | ss temp=85 vdd=1.65 |
+| spur_cm_lp | at most -40 dBV | -45.341 | ss temp=85 vdd=1.65 | -45.455 | ss temp=85 vdd=1.65 |
+| spur_function | at most -40 dBc | -94.369 | tt | -94.338 | ss |
+| zcm_hp | at most 6.5 ohm | 5.533 | ff | 5.560 | ff |
+| zcm_lp | at most 6.5 ohm | 5.539 | ff | 5.570 | ff |
 
 The rows with mismatch came from the same extracted run. Over 30 fixed-seed samples at tt, 1.5 V,
 27 C, pq_lp stays between 26.8 and 29.5 mW, the supply current spreads by 2.6 % (sigma over mean),
@@ -74,16 +80,27 @@ The schematic misses flat_hp, flat_lp and gain_lp. T1, T2 and the output MIM are
 extracted core, which carries about 230 fF of wiring on each main gate and 1.35 pF on each cascode
 drain that the schematic does not have, so the schematic's response peaks high and the same network
 is detuned on it. The schematic is not what signs off, and it is kept as drawn so that the two
-columns show what the layout adds. pq_lp on the schematic reads 40.9 mW at ff, 1.65 V, 85 C, a
-corner at which the specification does not bound it.
+columns show what the layout adds. The renamed schematic copies that the model and the _sch rows
+use carry those wire loads (spice/igd_core_wires.spice, rounded from Magic's extraction), and their
+S21 came within 0.04 dB of the extracted core's in the comparison that doc/failures.rst records.
+pq_lp on the schematic reads 40.01 mW at ff, 1.65 V, 85 C, a corner at which the specification does
+not bound it.
 
-Rows still missed, and the parts not built yet, are listed with their reasons in signoff/pending.
-Every binding row of the specification is met on the extracted core. The output-transformer
-efficiency row (eta), the two model rows and the Python model behind them, the planted T3 winding
-fault, the datasheet and the power-detector loop are not built yet. doc/failures.rst records the
-design failures met so far with the runs that showed them, doc/design_review.rst the review of the
-plan, doc/load_pull.rst the load-pull of the output load and the width ratio, and
-doc/crossed_corners.rst the runs at corners outside the specification's three.
+The model (igloo/model.py) fits Rapp AM-AM, Saleh AM-PM and the supply current to a five-point
+drive sweep of the schematic copies at each corner, takes T3's loss from the optimum-load
+efficiency form (0.789 for k = 0.7 and Q = 12), and is within 0.28 dB of the extracted core at 3 dBm
+in both modes at every corner. It gives an output 1 dB compression point of 16.59 dBm or more and
+IMD3 at 6 dB back-off of -24.78 dBc at ss (-29.5 and -30.1 dBc at tt and ff), against the stretch
+rows' 12 dBm and -25 dBc. doc/datasheet.rst is the datasheet of the IP, with the model's records,
+the curves and what changed from the 60 GHz design.
+
+Every binding row of the specification is met on the extracted core, and signoff ends in SIGNOFF
+PASS on both configurations. What is still open is listed with its reason in signoff/pending: the
+power-detector loop (later work), the imd3_hp stretch row at ss, and three rows at corners outside
+the specification's three. doc/failures.rst records the design failures met so far with the runs
+that showed them and the attempts on the open rows, doc/design_review.rst the review of the plan,
+doc/load_pull.rst the load-pull of the output load and the width ratio, and doc/crossed_corners.rst
+the runs at corners outside the specification's three.
 
 ### Limits at the slow, hot corner
 
@@ -138,8 +155,11 @@ three: ss with low resistors and capacitors, ff with high ones, ss at 1.65 V and
 1.35 V and 85 C. Its last run (doc/crossed_corners.rst) met 69 of the 72 judged rows. At ss with low
 resistors and capacitors, gain_lp reads 13.83 dB at 1.35 V, 85 C and flat_lp 3.05 dB at 1.65 V,
 -40 C, and at ff, 1.65 V, 85 C with low resistors and capacitors pq_lp reads 40.05 mW, where the
-specification bounds it at tt alone. No block stopped working there. The three misses are not
-mended yet and stand on the pending list.
+specification bounds it at tt alone. No block stopped working there. Three recorded attempts
+(doc/failures.rst) showed the cause: the main and driver drains follow vdd while their replicas'
+drains do not, so the bias cannot hold both the slow low-supply gain and the fast high-supply idle
+power, and the retune that mends the slow end takes most of the specification's flat_hp margin at
+ss. The three misses stand on the pending list.
 
 ## Layout
 
@@ -165,24 +185,30 @@ the merge writes m and not nf.
 
 ## Use
 
-`make` netlists the schematics and runs every bench at the typical corner with `signoff sim`,
-printing its figures, and exits non-zero while any row is missed at that corner. `make layout` draws
-igd_core into build/gds/igd_core.gds, and `make extract` extracts it with Magic and merges each
-device's fingers into build/extracted/igd_core.spice. `make test` runs the pytest cases and then
-`signoff run` on every configuration in signoff/. `.ci/run` installs the Python packages, builds the
-netlists, the layout and its extraction, and calls `make test`.
+`make` builds the netlists, draws and extracts igd_core if it has not been, and runs the function,
+drive_hp, drive_lp and sparam benches once at tt, 1.5 V, 27 C with `signoff sim`, with no supply or
+temperature sweep and no mismatch. It prints a short table of each row's limit and figure, and
+exits non-zero while a row is missed there. Once the layout is extracted it takes about a minute and
+a half on 8 cores. `make tt` is the full typical-corner run: every bench over the supply and
+temperature points of its rows, with mismatch. `make layout` draws igd_core into
+build/gds/igd_core.gds, and `make extract` extracts it with Magic and merges each device's fingers
+into build/extracted/igd_core.spice. `make test` runs the pytest cases and then `signoff run` on
+every configuration in signoff/. `.ci/run` installs the Python packages, builds the netlists, the
+layout and its extraction, and calls `make test`.
 
 These targets are run by hand and are not part of CI.
 
 | Target | What it does | Time on 8 cores |
 |---|---|---|
-| `make schematic` | every bench on the schematic of every cell at the three corners, for the results table | about 5 minutes |
+| `make tt` | every bench at the typical corner over its supply and temperature points, with mismatch | about 6 minutes |
+| `make schematic` | every bench on the schematic of every cell at the three corners, for the results table | about 3 minutes |
+| `make curves` | the model at tt, ss and ff and the sparam bench at each corner's own supply and temperature, drawn by doc/figures/curves.py into the datasheet's curves | about 3 minutes |
 | `make loadpull` | the load-pull of T3's primary and the auxiliary width, each point drawn and extracted, writing doc/load_pull.rst and its plot | about 16 minutes for 9 points |
 | `make crossed` | each block's shortest bench at four crossed corners, writing doc/crossed_corners.rst | about 8 minutes |
 | `make figures` | the layout plot, with KLayout's Python | seconds |
 
 The project needs ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy,
-scipy and pytest (matplotlib for `make loadpull`, KLayout's Python for `make figures`), and
+scipy and pytest (matplotlib for `make loadpull` and `make curves`, KLayout's Python for `make figures`), and
 `signoff`, the sign-off command of this machine. The last line that `signoff run` prints is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list, signoff/pending, which CI prints.
@@ -191,12 +217,12 @@ pending list, signoff/pending, which CI prints.
 |---|---|
 | xschem | leaf schematics |
 | layout | the Magic script that draws igd_core, its extraction script, the finger merge and the plot script |
-| spice | top level and transformers |
+| spice | top level with its output network, transformers, and the drawn core's wire loads for the schematic copies |
 | benches | ngspice decks, each run by signoff at every corner |
-| igloo | measurement code that reads the raw files of the benches, the results table, the load-pull and the crossed-corner runs |
+| igloo | measurement code that reads the raw files of the benches, the behavioural model (igloo/model.py), the results tables, the load-pull and the crossed-corner runs |
 | signoff | configurations, the locked limits, the pending list |
 | tests | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
-| doc | design review, design failures, load-pull, crossed corners and figures |
+| doc | the datasheet (doc/datasheet.rst), design review, design failures, load-pull, crossed corners, and the figures with the script that draws the curves |
 
 ## Cells
 
@@ -211,12 +237,13 @@ pending list, signoff/pending, which CI prints.
 | Device | Size | Reason |
 |---|---|---|
 | driver pair | 2 x 153 um (34 x 4.5 um) | gain at 1.35 V and 85 C with T1's step-up near unity |
-| main pair | 2 x 900 um (225 x 4 um), 48 um replica | stays out of deep triode at the current peak at the same idle current |
+| main pair | 2 x 900 um (225 x 4 um), 48 um replica (12 x 4 um) | stays out of deep triode at the current peak at the same idle current |
 | auxiliary pair | 2 x 540 um (108 x 5 um) | the load-pull's choice at ss, 1.35 V, 85 C |
 | cascode pair | 2 x 8000 um (1600 x 5 um), thick oxide | carries the 100 mA peak at ss, 1.35 V, -40 C with its gate at vdd |
 
-The RF devices are written as one finger repeated by mult, in the schematics as in the merged
-extraction, so that each finger keeps the kit's own body resistors.
+The RF devices and the core's replicas are written as one finger repeated by mult, in the
+schematics as in the merged extraction, so that each finger keeps the kit's own body resistors and
+each replica biases its pair as the layout draws it.
 
 | Port | Direction | Description |
 |---|---|---|
