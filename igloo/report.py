@@ -114,7 +114,7 @@ def brief(config, values_csv):
         name = spec["name"]
         if name not in measured:
             continue
-        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}" if "max" in spec else "none"
         for value, _ in measured[name].values():
             lines.append(f"{name:<16}{limit:<18}{number(value):>10} {spec.get('unit', '')}")
     return "\n".join(lines)

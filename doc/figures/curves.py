@@ -60,7 +60,7 @@ def drive_curves(runs, output):
         axis.set_xlabel("available drive (dBm)", fontsize=8)
     axes[0][0].legend(fontsize=7, loc="lower right")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=72)
 
 
 def sparam_curves(runs, output):
@@ -88,7 +88,7 @@ def sparam_curves(runs, output):
         axis.tick_params(labelsize=7)
     axes[0].legend(fontsize=7, ncol=2, loc="lower center")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=72)
 
 
 def main():
