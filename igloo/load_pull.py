@@ -61,7 +61,7 @@ def point(folder, primary_nh, auxiliary_um):
         for row in rows:
             if row not in measured or (bench not in SWEPT and len(measured[row]) != 1):
                 raise MeasureError(f"{bench} printed no single {row} (exit {done.returncode})")
-            found = [value for value, _ in measured[row].values()]
+            found = [value for _, value in measured[row]]
             figures[row] = max(found) if row in CEILING else min(found)
     return figures
 

@@ -325,7 +325,7 @@ def primary_point(data):
     return power, math.degrees(np.angle(differential / source)), supply
 
 
-def sweep_jobs(folder, header, netlist):
+def sweep_jobs(header, netlist):
     schematic = [ROOT / "build/sch/igloo_drive_sch.spice"]
     configured = [Path(netlist), ROOT / "spice/igloo_drive.spice"]
     jobs = []
@@ -344,7 +344,7 @@ def run(folder, header, netlist, vdd, workers):
     for path in (Path(header), Path(netlist), ROOT / "build/sch/igloo_drive_sch.spice"):
         if not path.is_file():
             raise ModelError(f"missing {path}")
-    jobs = sweep_jobs(folder, header, netlist)
+    jobs = sweep_jobs(header, netlist)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: simulate(folder, job[2], job[3]), jobs))
 

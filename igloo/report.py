@@ -27,12 +27,8 @@ def values(path):
                 value = float(record["value"])
             except ValueError as error:
                 raise MeasureError(f"unparsed value {record['value']!r} of {record['row']}") from error
-            # a statistic row can print two values at one place (mean less and plus 3 sigma), so both are kept
-            place = found.setdefault(record["row"], {})
-            where = record["where"]
-            while where in place:
-                where = f"{record['where']} ({len(place) + 1})"
-            place[where] = (value, record["netlist"])
+            # a list, because a statistic row prints two values at one place (mean less and plus 3 sigma)
+            found.setdefault(record["row"], []).append((record["where"], value))
     return found
 
 
@@ -40,12 +36,20 @@ def number(value):
     return f"{value:.3f}" if 0.1 <= abs(value) < 100 else f"{value:.4g}"
 
 
+def limit_text(spec):
+    if "min" in spec:
+        return f"at least {spec['min']:g}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}"
+    return "none"
+
+
 def worst_cell(measured, name, better):
     if name not in measured:
         return ["not run", ""]
-    every = {where: value for where, (value, _) in measured[name].items()}
-    pick = worst(every, better)
-    return [number(every[pick]), pick]
+    every = measured[name]
+    pick = worst(dict(enumerate(value for _, value in every)), better)
+    return [number(every[pick][1]), every[pick][0]]
 
 
 def table(config, extracted_csv, schematic_csv):
@@ -57,9 +61,8 @@ def table(config, extracted_csv, schematic_csv):
         if name not in extracted or spec.get("stretch") or "samples" in spec:
             continue
         better = "higher" if "min" in spec else "lower"
-        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
         unit = spec.get("unit", "")
-        cells = [name, f"{limit} {unit}".strip()] + worst_cell(extracted, name, better) + worst_cell(schematic, name, better)
+        cells = [name, f"{limit_text(spec)} {unit}".strip()] + worst_cell(extracted, name, better) + worst_cell(schematic, name, better)
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -85,14 +88,14 @@ def datasheet(config, values_csv):
         unit = spec.get("unit", "")
         if "min" in spec or "max" in spec:
             better = "higher" if "min" in spec else "lower"
-            limit = f"at least {spec['min']:g} {unit}" if "min" in spec else f"at most {spec['max']:g} {unit}"
+            limit = f"{limit_text(spec)} {unit}"
             figure, where = worst_cell(measured, name, better)
             figure = f"{figure} {unit}" if where else figure
         else:
             limit = "none"
-            found = measured.get(name, {})
-            figure = " and ".join(f"{number(value)} {unit}" for value, _ in found.values()) or "not run"
-            where = ", ".join(dict.fromkeys(place.split(" (")[0] for place in found))
+            found = measured.get(name, [])
+            figure = " and ".join(f"{number(value)} {unit}" for _, value in found) or "not run"
+            where = ", ".join(dict.fromkeys(place for place, _ in found))
         notes = []
         if spec.get("stretch"):
             notes.append("stretch")
@@ -114,9 +117,8 @@ def brief(config, values_csv):
         name = spec["name"]
         if name not in measured:
             continue
-        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}" if "max" in spec else "none"
-        for value, _ in measured[name].values():
-            lines.append(f"{name:<16}{limit:<18}{number(value):>10} {spec.get('unit', '')}")
+        for _, value in measured[name]:
+            lines.append(f"{name:<16}{limit_text(spec):<18}{number(value):>10} {spec.get('unit', '')}")
     return "\n".join(lines)
 
 
