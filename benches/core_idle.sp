@@ -2,14 +2,16 @@ igd_core idle current of the main pair, core alone on T3
 .param aux_bias = 40u
 .include spice/transformers.spice
 .include spice/igloo_drive.spice
-.include benches/supply.spice
-xcore gp gn ct_main outp outn vb_main vb_aux vdd 0 igd_core
+.param lgnd = 0.1n
+vsup vsupply 0 {vdd}
+.include benches/package.spice
+xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core
 
 * T3 with its tuning, pad, load, centre-tap trap and feed as at the top level, with ammeters on its primary halves
 vsense_p t3_p outp 0
 vsense_n t3_n outn 0
-xoutput t3_p t3_ct t3_n rf_out 0 igd_output
-xcentre t3_ct vdd 0 igd_centre_feed
+xoutput t3_p t3_ct t3_n rf_out vss igd_output
+xcentre t3_ct vdd vss igd_centre_feed
 rload rf_out 0 50
 
 * bias currents and gate feed
@@ -20,7 +22,7 @@ rbias_aux vsupply vb_aux 10meg
 vgate_p gp ct_main 0
 vgate_n gn ct_main 0
 
-* The supply file also feeds iref, which has no diode here, so a resistor sinks it.
+* The package file also feeds iref, which has no diode here, so a resistor sinks it.
 rref_load iref 0 10k
 
 * The drain ammeters carry both pairs. The auxiliary pair idles sub-threshold, about 3% of the

@@ -2,8 +2,10 @@ igloo-drive quiescent power and idle swing, no drive
 .param mode_high = 0
 .include spice/transformers.spice
 .include spice/igloo_drive.spice
-.include benches/supply.spice
-xdut rf_in rf_out en mode iref vdd 0 igloo_drive
+.param lgnd = 0.1n
+vsup vsupply 0 {vdd}
+.include benches/package.spice
+xdut rf_in 0 rf_out en mode iref vdd vss igloo_drive
 rsource rf_in 0 50
 rload rf_out 0 50
 ven en 0 pwl(0 0 10n 0 10.1n {vdd})

@@ -2,8 +2,10 @@ igloo-drive s-parameters, both modes
 .param mode_high = 0
 .include spice/transformers.spice
 .include spice/igloo_drive.spice
-.include benches/supply.spice
-xdut rf_in rf_out en mode iref vdd 0 igloo_drive
+.param lgnd = 0.1n
+vsup vsupply 0 {vdd}
+.include benches/package.spice
+xdut rf_in 0 rf_out en mode iref vdd vss igloo_drive
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 ven en 0 {vdd}

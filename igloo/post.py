@@ -170,6 +170,8 @@ def peak(folder):
         raise measure.MeasureError("the driver pair is not in the deck")
     for figure, terminal in (("vgd_driver", 0), ("vgs_driver", 2)):
         emit(figure, max(float(np.abs(voltage(data, nets[1]) - terminal_wave(data, nets[terminal])).max()) for nets in driver))
+    gates = voltage(data, driver[0][1]) - voltage(data, driver[1][1])
+    emit("vgate_driver_v", 0.5 * float(np.abs(gates).max()))
 
 
 def quiescent(folder):

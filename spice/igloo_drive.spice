@@ -10,18 +10,24 @@ cpad_out rf_out vss 0.2p
 * centre-tap trap and damped feed
 * The trap MIM series-resonates the common-mode inductance of T3's two primary halves at 4.8 GHz,
 * which shorts the second harmonic of the drains. The feed's parallel resistor damps the feed
-* against the trap near 1.5 GHz.
+* against the trap near 1.5 GHz. Each branch leaves the tap through 50 pH of route, an estimate
+* for a short wide strap, since neither is inside the drawn core.
 .subckt igd_centre_feed t3_ct vdd vss
-xtrap t3_ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
-xfeed vdd t3_ct igd_inductor l=0.75n
-xfeed_damp vdd t3_ct sky130_fd_pr__res_generic_po w=20 l=4
+xtrap_route t3_ct trap igd_inductor l=50p
+xtrap trap vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 m=4
+xfeed_route t3_ct feed igd_inductor l=50p
+xfeed vdd feed igd_inductor l=0.75n
+xfeed_damp vdd feed sky130_fd_pr__res_generic_po w=20 l=4
 .ends igd_centre_feed
 
-.subckt igloo_drive rf_in rf_out en mode iref vdd vss
+.subckt igloo_drive rf_in rf_in_ret rf_out en mode iref vdd vss
 
-* input pad and balun
+* input pads and balun
+* T1's primary returns through a pin of its own, which the board ties to the source's ground, so
+* that the output current in chip ground closes no loop through the input.
 cpad_in rf_in vss 0.2p
-xt1 rf_in vss gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
+cpad_in_ret rf_in_ret vss 0.2p
+xt1 rf_in rf_in_ret gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
 
 * driver and interstage
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv en_b vdd vss igd_driver

@@ -51,7 +51,11 @@ write second.raw
     assert coupling == pytest.approx(0.7, abs=0.002)
     assert z11.imag / z11.real == pytest.approx(12, abs=0.02)
     assert z22.imag / z22.real == pytest.approx(12, abs=0.02)
-    assert z11.imag / (2 * np.pi * 2.4e9) == pytest.approx(float(first.rstrip("n")) * 1e-9, rel=1e-3)
+    assert z11.imag / (2 * np.pi * 2.4e9) == pytest.approx(henries(first), rel=1e-3)
+
+
+def henries(text):
+    return float(text[:-1]) * {"n": 1e-9, "p": 1e-12}[text[-1]]
 
 
 def feeds():
@@ -75,4 +79,4 @@ write feed.raw
 """
     impedance = vectors(ngspice(deck) / "feed.raw")["v(p)"][0]
     assert impedance.imag / impedance.real == pytest.approx(12, abs=0.02)
-    assert impedance.imag / (2 * np.pi * 2.4e9) == pytest.approx(float(inductance.rstrip("n")) * 1e-9, rel=1e-3)
+    assert impedance.imag / (2 * np.pi * 2.4e9) == pytest.approx(henries(inductance), rel=1e-3)
