@@ -450,3 +450,16 @@ but 10 % more takes 2.3 mW of the binding quiescent row's margin, leaving 1.9 mW
 crossed fast corner's quiescent miss further out, while 20 % misses pq_lp itself. The design keeps
 its bias, because the stretch row gates nothing and pq_lp is binding. The row stays on the pending
 list with its best figure.
+
+Centre-tap trap detuned by its route
+------------------------------------
+
+The trap and feed at T3's centre tap lie outside the drawn core, and once each was given 50 pH of
+route in spice/igloo_drive.spice the cmz bench (``signoff sim signoff/igloo_drive.toml cmz --corner
+tt,ss,ff``, extracted core, with the package model) read 8.81 ohm at tt, 13.30 ohm at ss and 6.42 ohm
+at ff against the 6.5 ohm of zcm_hp and zcm_lp. The route adds to the 0.14 nH of the two primary
+halves in parallel, so the five 30 um MIMs (9.1 pF) now resonated below 4.8 GHz, and furthest below
+at the high-capacitance ss corner. The same bench on copies with four MIMs of 28, 28.5 and 30 um and
+five of 28 um gave a worst of 5.34, 5.22, 6.32 and 8.33 ohm. The trap is now four MIMs of 28.5 um
+(about 6.5 pF), which reads 4.41, 4.84 and 5.22 ohm at tt, ss and ff. At ss, 1.35 V, 85 C the drive_hp
+bench on the copy with four 28 um MIMs gave 16.54 dBm and 30.5 %.
