@@ -39,7 +39,7 @@ build/gds/igd_core.gds: layout/igd_core.tcl
 build/extracted/igd_core.spice: build/gds/igd_core.gds layout/extract.tcl layout/merge_fingers.py
 	@rm -f build/extracted/igd_core_fingers.spice $@
 	$(MAGIC) layout/extract.tcl < /dev/null > build/igd_core_extract.log 2>&1 || { cat build/igd_core_extract.log; exit 1; }
-	@grep -qi '^\.subckt igd_core gp gn ct_main outp outn vb_main vb_aux vdd vss$$' build/extracted/igd_core_fingers.spice \
+	@grep -qi '^\.subckt igd_core gp gn ct_main outp outn vb_main vb_aux ib_main vdd vss$$' build/extracted/igd_core_fingers.spice \
 	  || { cat build/igd_core_extract.log; echo "no igd_core subcircuit with its ports in order"; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/igd_core_fingers.spice $@
 

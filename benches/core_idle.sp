@@ -5,7 +5,7 @@ igd_core idle current of the main pair, core alone on T3
 .param lgnd = 0.1n
 vsup vsupply 0 {vdd}
 .include benches/package.spice
-xcore gp gn ct_main outp outn vb_main vb_aux vdd vss igd_core
+xcore gp gn ct_main outp outn vb_main vb_aux ib_main vdd vss igd_core
 
 * T3 with its tuning, pad, load, centre-tap trap and feed as at the top level, with ammeters on its primary halves
 vsense_p t3_p outp 0
@@ -15,8 +15,12 @@ xcentre t3_ct vdd vss igd_centre_feed
 rload rf_out 0 50
 
 * bias currents and gate feed
-ibias_main vsupply vb_main 400u
-rbias_main vsupply vb_main 10meg
+* The main bias current enters the top of the replica stack, and two bench resistors hold vb_main
+* below it as the level shift of igd_bias does.
+ibias_main vsupply ib_main 476u
+rbias_main vsupply ib_main 10meg
+rshift_main ib_main vb_main 1.5k
+rsink_main vb_main 0 5.6k
 ibias_aux vsupply vb_aux {aux_bias}
 rbias_aux vsupply vb_aux 10meg
 vgate_p gp ct_main 0

@@ -22,6 +22,12 @@ COMMON_MODE = {
 }
 CASCODE_GATE = "xdut.xcore.cascode_gate"
 DRIVER = ("xdut.xdriver.xm1", "xdut.xdriver.xm2")
+SUPPLY_ENDS = {"low": 1.35, "high": 1.65}
+ENABLE_EDGE = 1e-9
+IDLE_WINDOW = 20e-9
+SETTLE_TOLERANCE = 0.01
+REPLICA_GATES = {"main": "xdut.vb_main", "driver": "xdut.vb_drv"}
+LOOPS = {"main": ("ib_main", "vloop_main"), "drv": ("ib_drv", "vloop_drv")}
 
 
 def voltage(data, node):
@@ -199,7 +205,97 @@ def quiescent(folder):
     emit("idle_dbv", measure.dbv(max(idle), FLOOR_V))
 
 
-BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent}
+def change_pct(low, high):
+    if not (low > 0 and high > 0):
+        raise measure.MeasureError("an idle current is not positive")
+    return 100 * (high / low - 1)
+
+
+def settle_time(time, wave, start, tolerance=SETTLE_TOLERANCE, window=IDLE_WINDOW):
+    """Time from start after which wave stays within tolerance of its mean over the last window."""
+    stop = time[-1]
+    final = measure.window_mean(time, wave, stop - window, stop)
+    if not np.isfinite(final) or final == 0:
+        raise measure.MeasureError("the final value is zero or not finite")
+    outside = np.nonzero((time >= start) & ~(np.abs(wave - final) <= tolerance * abs(final)))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time) or time[last + 1] > stop - window:
+        raise measure.MeasureError("the wave has not settled before its final window")
+    return float(time[last + 1] - start)
+
+
+def tracking(folder):
+    idle = {}
+    for end, volts in SUPPLY_ENDS.items():
+        data = vectors(folder / f"tracking_{end}.raw")
+        time = data["time"]
+        stop = time[-1]
+        start = stop - IDLE_WINDOW
+        supply = measure.window_mean(time, voltage(data, "vsupply"), start, stop)
+        if abs(supply - volts) > 1e-3:
+            raise measure.MeasureError(f"the {end} run is at {supply:g} V, not {volts:g} V")
+        main = current(data, "v.xdut.vsense_p") + current(data, "v.xdut.vsense_n")
+        idle[end] = (measure.window_mean(time, main, start, stop),
+                     measure.window_mean(time, current(data, "v.xdut.vsense_drv"), start, stop))
+        emit(f"i_main_{end}_ma", 1e3 * idle[end][0])
+        emit(f"i_driver_{end}_ma", 1e3 * idle[end][1])
+        for name, node in REPLICA_GATES.items():
+            idle[end, name] = settle_time(time, voltage(data, node), ENABLE_EDGE)
+            emit(f"startup_{name}_{end}_ns", 1e9 * idle[end, name])
+    emit("main_change_pct", change_pct(idle["low"][0], idle["high"][0]))
+    emit("driver_change_pct", change_pct(idle["low"][1], idle["high"][1]))
+    emit("startup_ns", 1e9 * max(idle[end, name] for end in SUPPLY_ENDS for name in REPLICA_GATES))
+
+
+def return_ratio(voltage_node, voltage_probe, current_node, current_probe):
+    """Tian's return ratio from a probe voltage run and an injected current run at one break.
+
+    The probe source runs from the injected node to the far side of the break, and each run
+    gives the injected node's voltage and the current through the probe from that node.
+    """
+    cross = 2 * (voltage_probe * current_node - voltage_node * current_probe) + voltage_node + current_probe
+    return cross / (1 - cross)
+
+
+def phase_margin(frequency, ratio):
+    """Least phase margin in degrees over the falling unity crossings, and the crossing frequency."""
+    magnitude = np.abs(ratio)
+    if not (np.all(np.isfinite(ratio)) and np.all(np.isfinite(frequency))):
+        raise measure.MeasureError("the return ratio is not finite")
+    if magnitude[0] <= 1:
+        raise measure.MeasureError("the loop has no gain at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if abs(phase[0]) > 90:
+        raise measure.MeasureError("the loop feeds back positively at the lowest frequency")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if len(falls) == 0:
+        raise measure.MeasureError("the loop gain does not fall to one within the sweep")
+    crossings = []
+    for k in falls:
+        span = np.log(magnitude[k:k + 2])
+        share = span[0] / (span[0] - span[1])
+        crossings.append((180 + phase[k] + share * (phase[k + 1] - phase[k]),
+                          frequency[k] * (frequency[k + 1] / frequency[k]) ** share))
+    return min(crossings)
+
+
+def bias_loop(folder):
+    for name, (node, probe) in LOOPS.items():
+        runs = [vectors(folder / f"loop_{name}_{kind}.raw") for kind in ("voltage", "current")]
+        frequency = runs[0]["frequency"].real
+        if len(frequency) != len(runs[1]["frequency"]) or np.any(frequency != runs[1]["frequency"].real):
+            raise measure.MeasureError(f"the two runs of loop {name} differ in frequency")
+        ratio = return_ratio(voltage(runs[0], node), current(runs[0], probe),
+                             voltage(runs[1], node), current(runs[1], probe))
+        margin, crossing = phase_margin(frequency, ratio)
+        emit(f"pm_{name}_deg", margin)
+        emit(f"fc_{name}_mhz", 1e-6 * crossing)
+
+
+BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent,
+           "tracking": tracking, "bias_loop": bias_loop}
 
 
 def main(argv=None):

@@ -12,7 +12,7 @@ cellname rename igd_core_flat igd_core
 select top cell
 
 set index 1
-foreach name {gp gn ct_main outp outn vb_main vb_aux vdd vss} {
+foreach name {gp gn ct_main outp outn vb_main vb_aux ib_main vdd vss} {
     findlabel $name
     port make $index
     incr index

@@ -4,6 +4,7 @@ set device(aux)          {sky130_fd_pr__nfet_01v8 5 0.15 108}
 set device(cascode)      {sky130_fd_pr__nfet_g5v0d10v5 5 0.5 1600}
 set device(replica_main) {sky130_fd_pr__nfet_01v8 4 0.15 12}
 set device(replica_aux)  {sky130_fd_pr__nfet_01v8 5 0.15 10}
+set device(replica_cascode) {sky130_fd_pr__nfet_g5v0d10v5 5 0.5 90}
 set resistor(aux)        {sky130_fd_pr__res_high_po_1p41 1.41 8}
 set resistor(main_feed)  {sky130_fd_pr__res_high_po_1p41 1.41 1}
 set resistor(cascode)    {sky130_fd_pr__res_high_po_5p73 5.73 1.52}
@@ -15,6 +16,7 @@ set mim(cascode)         11
 set mim(decouple)        56
 set mim(snubber)         111
 set cascode_rows 16
+set replica_cascode_units 9
 set bank_columns 12
 
 # A wire that carries a side's whole 100 mA peak is sized to the kit's rms limit at 90 C, 6.1 mA/um
@@ -238,7 +240,7 @@ proc pad {box size} {
     return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
 }
 
-foreach kind {main aux cascode replica_main replica_aux} {
+foreach kind {main aux cascode replica_main replica_aux replica_cascode} {
     lassign $device($kind) cell w l
     set pitch($kind) [expr {[lindex [ring_half $cell $w $l 4] 0] - [lindex [ring_half $cell $w $l 2] 0]}]
 }
@@ -286,26 +288,33 @@ foreach side {p n} sign {1 -1} {
 }
 set block_outer [expr {max($block_end(p), $block_end(n))}]
 
-# replicas on the axis, gate to drain through their risers and drain straps
-set replica_main [transistor replica_main replica_main [lindex $device(replica_main) 3] 0 $row_top vb_main vss 1]
+# replicas on the axis
+# The auxiliary replica is a diode through its risers and drain strap. The main replica's drain
+# strap is the source of its cascode above, and its risers rise past the ring to vb_main on met5.
+set replica_main [transistor replica_main replica_main [lindex $device(replica_main) 3] 0 $row_top replica_drain vss 1]
 set replica_aux [transistor replica_aux replica_aux [lindex $device(replica_aux) 3] 0 $row_bottom vb_aux vss 1]
-foreach unit [list $replica_main $replica_aux] y [list $row_top $row_bottom] kind {replica_main replica_aux} {
-    lassign $unit hx hy left right
-    set h [expr {[lindex $device($kind) 1] / 2.0}]
-    set extra [expr {$kind eq "replica_aux" ? 2.8 : 0.0}]
-    rect metal3 [expr {$left - $extra}] [expr {$y + 0.2}] [expr {$right + $extra}] [expr {$y + $h}]
-    foreach end [list $left $right] {
-        set x1 [expr {$end > 0 ? $end - 0.4 : $end}]
-        rect via2 [expr {$x1 - 0.02}] [expr {$y + 0.4}] [expr {$x1 + 0.42}] [expr {$y + $h - 0.1}]
-    }
+lassign $replica_aux hx hy left right
+set h [expr {[lindex $device(replica_aux) 1] / 2.0}]
+rect metal3 [expr {$left - 2.8}] [expr {$row_bottom + 0.2}] [expr {$right + 2.8}] [expr {$row_bottom + $h}]
+foreach end [list $left $right] {
+    set x1 [expr {$end > 0 ? $end - 0.4 : $end}]
+    rect via2 [expr {$x1 - 0.02}] [expr {$row_bottom + 0.4}] [expr {$x1 + 0.42}] [expr {$row_bottom + $h - 0.1}]
 }
 rect metal4 -2.0 [expr {$channel_bottom - 3.0}] 2.0 [expr {$row_top - 0.25}]
 foreach y [list $row_top $row_bottom] kind {replica_main replica_aux} {
     set h [expr {[lindex $device($kind) 1] / 2.0}]
     rect via3 -1.9 [expr {$y - $h + 0.05}] 1.9 [expr {$y - 0.3}]
 }
-set vb_main_top [expr {$row_top + [lindex $device(replica_main) 1] / 2.0}]
-stack -0.8 [expr {$row_top + 0.3}] 0.8 [expr {$vb_main_top - 0.1}] metal3 metal5
+lassign $replica_main hx hy left right
+set vb_main_y [expr {$row_top + $hy + 0.9}]
+foreach end [list $left $right] sign {-1 1} {
+    set x1 [expr {$end > 0 ? $end - 0.4 : $end}]
+    rect metal2 $x1 $row_top [expr {$x1 + 0.4}] [expr {$vb_main_y + 0.4}]
+    rect metal2 $x1 [expr {$vb_main_y - 0.4}] [expr {$sign * (abs($end) + 1.9)}] [expr {$vb_main_y + 0.4}]
+    stack [expr {$sign * (abs($end) + 0.3)}] [expr {$vb_main_y - 0.4}] [expr {$sign * (abs($end) + 1.9)}] \
+        [expr {$vb_main_y + 0.4}] metal2 metal5
+}
+rect metal5 [expr {$left - 1.9}] [expr {$vb_main_y - 0.8}] [expr {$right + 1.9}] [expr {$vb_main_y + 0.8}]
 set vb_aux_x [expr {[lindex $replica_aux 3] + 1.7}]
 set vb_aux_top [expr {$row_bottom + [lindex $device(replica_aux) 1] / 2.0}]
 foreach sign {1 -1} {
@@ -421,6 +430,37 @@ foreach side {p n} sign {1 -1} {
 }
 label_at cascode_gate metal1 [expr {$gate_x - 0.5}] [expr {$gate_top - 1.5}] [expr {$gate_x + 0.5}] [expr {$gate_top - 0.5}]
 
+# replica cascode on the axis, one unit beside each of the lowest cascode rows
+# A unit's gate bar on its row's source edge is carried across the gap to that row's gate bar on
+# both sides. Two pairs of met4 columns collect the units' straps, the inner pair the drains on
+# ib_main and the outer pair the sources, which reach down to the main replica's drain strap.
+lassign $device(replica_cascode) cell w l fingers
+set unit_fingers [expr {$fingers / $replica_cascode_units}]
+set h [expr {$w / 2.0}]
+set bar_end [expr {$cascode_x - $cascode_half + 0.5}]
+set units [lrange $rows 0 [expr {$replica_cascode_units - 1}]]
+foreach row $units {
+    lassign $row index count centre up
+    lassign [transistor replica_cascode_$index replica_cascode $unit_fingers 0 $centre ib_main replica_drain] \
+        hx hy left right
+    set sign [expr {$up ? 1 : -1}]
+    foreach side {1 -1} {
+        rect metal1 [expr {$side * ($right - 0.2)}] [expr {$centre - $sign * ($h + 0.16)}] \
+            [expr {$side * $bar_end}] [expr {$centre - $sign * ($h + 0.39)}]
+        rect via3 [expr {$side * 0.45}] [expr {$centre + 0.25}] [expr {$side * 1.25}] [expr {$centre + $h - 0.05}]
+        rect via3 [expr {$side * 1.75}] [expr {$centre - $h + 0.05}] [expr {$side * 2.55}] [expr {$centre - 0.25}]
+    }
+}
+set units_top [expr {[lindex $units end 2] + $h}]
+set units_bottom [expr {[lindex $units 0 2] - $h}]
+foreach side {1 -1} {
+    rect metal4 [expr {$side * 0.4}] $units_bottom [expr {$side * 1.3}] $units_top
+    rect metal4 [expr {$side * 1.7}] [expr {$row_top + 0.2}] [expr {$side * 2.6}] $units_top
+    rect via3 [expr {$side * 1.75}] [expr {$row_top + 0.25}] [expr {$side * 2.55}] \
+        [expr {$row_top + [lindex $device(replica_main) 1] / 2.0 - 0.05}]
+}
+label_at ib_main metal4 0.4 [expr {$units_top - 1.5}] 1.3 [expr {$units_top - 0.5}]
+
 # buses and met4 columns over the main block
 set vss_bus_top [expr {$channel_bottom - 2.0}]
 set vss_bus_bottom [expr {$vss_bus_top - 8.0}]
@@ -479,7 +519,7 @@ set feed_y [expr {$strip_top - 5.0}]
 lassign [place_resistor main_feed main_feed 0 $feed_y] hx hy feed_top feed_bottom
 lassign [pad $feed_top 1.2] x1 y1 x2 y2
 stack $x1 $y1 $x2 $y2 metal1 metal5
-rect metal5 -0.8 $y1 0.8 [expr {$row_top + 1.0}]
+rect metal5 -0.8 $y1 0.8 $vb_main_y
 label_at vb_main metal5 -0.8 [expr {$vss_bus_bottom}] 0.8 [expr {$vss_bus_top}]
 set damp_y [expr {$feed_y - $hy - 6.0}]
 lassign [place_resistor damp damp 0 $damp_y] hx hy damp_top damp_bottom

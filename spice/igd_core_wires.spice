@@ -23,6 +23,10 @@ cwire_aux_source_n aux_gate_n source_n 23f
 cwire_cascode_gate cascode_gate vss 1.8p
 cwire_centre centre_bypass vss 0.21p
 cwire_vb_aux vb_aux vss 53f
-cwire_vb_main vb_main vss 24f
+cwire_vb_main vb_main vss 16f
+cwire_replica ib_main replica_drain 91f
+cwire_replica_top ib_main cascode_gate 27f
+cwire_replica_drain replica_drain cascode_gate 29f
+cwire_replica_vss replica_drain vss 26f
 cwire_supply vdd vss 5.9p
 cwire_snubber snubber vss 11p

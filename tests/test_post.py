@@ -1,6 +1,7 @@
 import numpy as np
+import pytest
 
-from igloo import post
+from igloo import measure, post
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -13,3 +14,112 @@ def test_rollett_factor_of_a_matched_attenuator():
     k, delta = post.stability(np.array([0j]), s21, s21, np.array([0j]))
     assert k[0] == 2.125
     assert delta[0] == 0.25
+
+
+def test_change_between_supply_ends():
+    assert post.change_pct(10.0, 11.0) == pytest.approx(10.0)
+    assert post.change_pct(11.0, 10.0) == pytest.approx(-100 / 11)
+    with pytest.raises(measure.MeasureError):
+        post.change_pct(0.0, 1.0)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 300e-9, 30001)
+    wave = 0.8 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 10e-9))
+    assert post.settle_time(time, wave, 1e-9) == pytest.approx(10e-9 * np.log(100), abs=0.1e-9)
+
+
+def test_unsettled_wave_fails():
+    time = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(measure.MeasureError):
+        post.settle_time(time, 0.5 + time / 300e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        post.settle_time(time, np.full_like(time, np.nan), 1e-9)
+
+
+def injected_runs(a11, a12, a21, a22):
+    """Node voltage and probe current of both Tian runs for a break with admittance matrix a."""
+    total = a11 + a12 + a21 + a22
+    far = a12 + a22
+    voltage_node = far / total
+    voltage_probe = (a21 * far - a22 * (a11 + a21)) / total
+    return voltage_node, voltage_probe, 1 / total, (a21 + a22) / total
+
+
+def test_return_ratio_of_a_known_break():
+    frequency = np.logspace(3, 10, 200)
+    s = 2j * np.pi * frequency
+    load = 1e-4 + s * 1e-12
+    ratio = post.return_ratio(*injected_runs(load, 0.0, 1e-3 / (1 + s / 2e8), 1e-5))
+    assert np.allclose(ratio, 1e-3 / (1 + s / 2e8) / (load + 1e-5))
+
+
+def two_pole_margin(gain, first, second):
+    frequency = np.logspace(0, 12, 2000001)
+    ratio = gain / (1 + 1j * frequency / first) / (1 + 1j * frequency / second)
+    k = np.argmin(np.abs(np.abs(ratio) - 1))
+    return 180 + np.degrees(np.angle(ratio[k])), frequency[k]
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(3, 10, 281)
+    ratio = 1000 / (1 + 1j * frequency / 1e5) / (1 + 1j * frequency / 2e7)
+    margin, crossing = post.phase_margin(frequency, ratio)
+    expected, at = two_pole_margin(1000, 1e5, 2e7)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossing == pytest.approx(at, rel=0.02)
+
+
+def test_positive_feedback_and_no_crossing_fail():
+    frequency = np.logspace(3, 10, 281)
+    ratio = 1000 / (1 + 1j * frequency / 1e5) / (1 + 1j * frequency / 2e7)
+    with pytest.raises(measure.MeasureError):
+        post.phase_margin(frequency, -ratio)
+    with pytest.raises(measure.MeasureError):
+        post.phase_margin(frequency, 0.5 * ratio / 1000)
+    with pytest.raises(measure.MeasureError):
+        post.phase_margin(frequency, np.full_like(ratio, np.nan))
+
+
+LOOP_DECK = """two loops of known return ratio, broken as the loop bench breaks them
+.param loop_v_main = 0 loop_i_main = 0 loop_v_drv = 0 loop_i_drv = 0
+.subckt known stack top gm=1m
+r0 top 0 10k
+c0 top 0 1p
+e1 buffer 0 stack 0 1
+r1 buffer pole 1k
+c1 pole 0 1p
+g1 top 0 pole 0 {gm}
+.ends known
+vloop_main ib_main stack_main dc 0 ac {loop_v_main}
+iloop_main 0 ib_main dc 0 ac {loop_i_main}
+xmain stack_main ib_main known gm=1m
+vloop_drv ib_drv stack_drv dc 0 ac {loop_v_drv}
+iloop_drv 0 ib_drv dc 0 ac {loop_i_drv}
+xdrv stack_drv ib_drv known gm=4m
+.control
+foreach loop main drv
+  alterparam loop_v_$loop = 1
+  reset
+  ac dec 40 1k 10g
+  write loop_{$loop}_voltage.raw v(ib_$loop) i(vloop_$loop)
+  alterparam loop_v_$loop = 0
+  alterparam loop_i_$loop = 1
+  reset
+  ac dec 40 1k 10g
+  write loop_{$loop}_current.raw v(ib_$loop) i(vloop_$loop)
+  alterparam loop_i_$loop = 0
+end
+.endc
+.end
+"""
+
+
+def test_loop_figures_of_known_loops(ngspice, capsys):
+    folder = ngspice(LOOP_DECK)
+    assert post.main(["bias_loop", "--folder", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name, gm in (("main", 1e-3), ("drv", 4e-3)):
+        expected, at = two_pole_margin(gm * 1e4, 1 / (2 * np.pi * 1e-8), 1 / (2 * np.pi * 1e-9))
+        assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected, abs=0.5)
+        assert float(printed[f"fc_{name}_mhz"]) == pytest.approx(at / 1e6, rel=0.02)

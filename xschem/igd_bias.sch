@@ -8,12 +8,14 @@ C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} 0 40 0 0 {name=p2 lab=ib_drv}
 C {devices/opin.sym} 0 80 0 0 {name=p3 lab=ib_main}
 C {devices/opin.sym} 0 120 0 0 {name=p4 lab=ib_aux}
+C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vb_drv}
+C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vb_main}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=en_b}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=aux_off}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vss}
 T {reference input} 160 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M1 L=1 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M1 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -27,8 +29,8 @@ C {devices/lab_pin.sym} 220 670 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l4 lab=vss}
-T {8 x 1 um, 20 uA near 0.1 V overdrive} 240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M2 L=1 W=8 nf=2 mult=4
+T {8 x 2 um, 20 uA, as long as M2} 240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M2 L=2 W=8 nf=2 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -42,7 +44,7 @@ C {devices/lab_pin.sym} 520 670 0 0 {name=l5 lab=pmos_gate}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l8 lab=vss}
-T {4 x M1, 80 uA into the pfet diode} 540 740 0 0 0.2 0.2 {}
+T {4 x M1, 80 uA into the pfet diode. Its drain follows the supply, and at 2 um the current moves 2.6% from 1.35 to 1.65 V at tt against 3.7% at 1 um} 540 740 0 0 0.2 0.2 {}
 T {80 uA rather than 20 so the mirror gate, which carries 250 units, recovers quickly when the output switches close} 540 770 0 0 0.2 0.2 {}
 T {pfet mirror, 8 x 0.5 um and 4 uA a unit} 460 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M3 L=0.5 W=8 nf=2 mult=20
@@ -62,7 +64,7 @@ C {devices/lab_pin.sym} 520 100 0 0 {name=l12 lab=vdd}
 T {20 units, 80 uA} 540 30 0 0 0.2 0.2 {}
 T {L is 0.5 um because this kit's pfet threshold climbs with length,
 and M2 must stay saturated under this diode at 1.35 V and -40 C} 540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M4 L=0.5 W=8 nf=2 mult=64
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M4 L=0.5 W=8 nf=2 mult=70
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -76,8 +78,8 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l14 lab=pmos_gate}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l15 lab=mirror_drv}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l16 lab=vdd}
-T {64 units, ib_drv 256 uA} 840 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M5 L=0.5 W=8 nf=2 mult=100
+T {70 units, ib_drv 280 uA} 840 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M5 L=0.5 W=8 nf=2 mult=119
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -91,7 +93,7 @@ C {devices/lab_pin.sym} 1120 70 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l18 lab=pmos_gate}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l19 lab=mirror_main}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l20 lab=vdd}
-T {100 units, ib_main 400 uA} 1140 30 0 0 0.2 0.2 {}
+T {119 units, ib_main 476 uA} 1140 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M6 L=0.5 W=8 nf=2 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +126,7 @@ C {devices/lab_pin.sym} 520 330 0 0 {name=l27 lab=pmos_gate}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l28 lab=vdd}
 T {always on, 20 units; M3 takes its gate below it,
 so the diode sees the same drain voltage as the outputs behind their switches} 540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M8 L=0.25 W=2 nf=1 mult=64
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M8 L=0.25 W=2 nf=1 mult=70
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -138,8 +140,8 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l29 lab=mirror_drv}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l30 lab=en_b}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l31 lab=ib_drv}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l32 lab=vdd}
-T {64 units, mult follows M4; 0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M9 L=0.25 W=2 nf=1 mult=100
+T {70 units, mult follows M4; 0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M9 L=0.25 W=2 nf=1 mult=119
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -153,7 +155,7 @@ C {devices/lab_pin.sym} 1120 270 0 0 {name=l33 lab=mirror_main}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l34 lab=en_b}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l35 lab=ib_main}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l36 lab=vdd}
-T {100 units, mult follows M5} 1140 340 0 0 0.2 0.2 {}
+T {119 units, mult follows M5} 1140 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=M11 L=0.25 W=2 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,6 +171,28 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=l42 lab=aux_off}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l43 lab=ib_aux}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l44 lab=vdd}
 T {10 units, stops ib_aux while aux_off is high, which en low also sets. A second switch on en_b in series left a node between them that the supply kick at the disable edge charged to 2.1 V} 1440 540 0 0 0.2 0.2 {}
+T {replica level shifts} 1800 -20 0 0 0.3 0.3 {}
+T {ib_drv and ib_main feed the tops of the replica stacks in igd_driver and igd_core. Each top sits one resistor drop above its replica gate, which keeps the replica cascode saturated up to 1.65 V} 1800 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=Rshift_main W=0.69 L=2.07 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 170 0 0 {name=l45 lab=ib_main}
+C {devices/lab_pin.sym} 1800 230 0 0 {name=l46 lab=vb_main}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l47 lab=vss}
+T {1.5 k, 0.2 V at 133 uA, low enough that the start-up current still reaches the main gates when the stack top nears the supply at 1.35 V} 1830 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=Rsink_main W=0.69 L=10.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 370 0 0 {name=l48 lab=vb_main}
+C {devices/lab_pin.sym} 1800 430 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l50 lab=vss}
+T {5.6 k, 133 uA at vb_main} 1830 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 200 0 0 {name=Rshift_drv W=0.69 L=6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 170 0 0 {name=l51 lab=ib_drv}
+C {devices/lab_pin.sym} 2300 230 0 0 {name=l52 lab=vb_drv}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l53 lab=vss}
+T {3.3 k, 0.2 V at 62 uA, enough for the smaller load on the driver's centre tap} 2330 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 400 0 0 {name=Rsink_drv W=0.69 L=26 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 370 0 0 {name=l54 lab=vb_drv}
+C {devices/lab_pin.sym} 2300 430 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 2280 400 0 0 {name=l56 lab=vss}
+T {12.8 k, 62 uA at vb_drv} 2330 390 0 0 0.2 0.2 {}
 T {wire-load estimates, removed once the layout is extracted} 200 860 0 0 0.3 0.3 {}
 T {about 0.15 fF/um, for routes of 200 to 350 um to the pad and the replicas} 200 1060 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1000 0 0 {name=Cwire_iref m=1 value=50f footprint=1206 device="wire-load estimate"}

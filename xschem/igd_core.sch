@@ -11,6 +11,7 @@ C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=outp}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=outn}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vb_main}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vb_aux}
+C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=ib_main}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vss}
 T {cascode pair} 280 -140 0 0 0.3 0.3 {}
@@ -125,7 +126,7 @@ C {devices/lab_pin.sym} 1900 570 0 0 {name=l32 lab=vb_aux}
 C {devices/lab_pin.sym} 1900 630 0 0 {name=l33 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l34 lab=vss}
 T {as the other side} 1920 500 0 0 0.2 0.2 {}
-T {replica diodes and centre tap feed} 1000 160 0 0 0.3 0.3 {}
+T {replicas and centre tap feed} 1000 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=4 nf=1 mult=12
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -136,11 +137,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l35 lab=vb_main}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l35 lab=replica_drain}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l36 lab=vb_main}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=vss}
-T {12 x 4 um, 400 uA gives 6.3 mA a main device at tt and charges the centre tap and gates quickly} 1040 200 0 0 0.2 0.2 {}
+T {12 x 4 um, 1:18.75 of a main device, about 330 uA at tt} 1040 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mreplica_aux L=0.15 W=5 nf=1 mult=10
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -169,6 +170,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=Ccentre model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 2200 270 0 0 {name=l48 lab=centre_bypass}
 C {devices/lab_pin.sym} 2200 330 0 0 {name=l49 lab=vss}
 T {3.6 pF centre tap bypass} 2220 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 300 0 0 {name=Mreplica_cascode L=0.5 W=5 nf=1 mult=90
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 270 0 0 {name=l63 lab=ib_main}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l64 lab=cascode_gate}
+C {devices/lab_pin.sym} 2520 330 0 0 {name=l65 lab=replica_drain}
+C {devices/lab_pin.sym} 2520 300 0 0 {name=l66 lab=vss}
+T {90 x 5 um on cascode_gate, the main cascode's finger at about its current density, so that the replica drain sits at the main drains at any supply} 2540 200 0 0 0.2 0.2 {}
 T {cascode gate feed and bypass} 1000 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rcascode_feed W=5.73 L=1.52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l50 lab=vdd}

@@ -11,6 +11,7 @@ C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=dn}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=ct_drv}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vd_drv}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vb_drv}
+C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=ib_drv}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=en_b}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vss}
@@ -56,11 +57,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l9 lab=vb_drv}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l9 lab=replica_drain}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vb_drv}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
-T {four 4.5 um fingers, 1:8.5 of a driver device; 256 uA sets about 5.8 mA of driver idle at 1.65 V, 85 C} 840 60 0 0 0.2 0.2 {}
+T {four 4.5 um fingers, 1:8.5 of a driver device, about 210 uA at tt} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=0.69 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=vb_drv}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=ct_drv}
@@ -74,6 +75,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l18 lab=ct_bypass}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l19 lab=vss}
 T {1.8 pF, common-mode ground at the centre tap} 1630 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 0 0 0 {name=Mreplica_cascode L=0.5 W=5 nf=1 mult=48
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l74 lab=ib_drv}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l76 lab=replica_drain}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l77 lab=vss}
+T {48 x 5 um, thick oxide with its gate on vdd, so that the replica drain moves with the supply as the driver drains do} 2240 -10 0 0 0.2 0.2 {}
 T {drain feed} 260 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l20 lab=vdd}
