@@ -432,8 +432,9 @@ label_at cascode_gate metal1 [expr {$gate_x - 0.5}] [expr {$gate_top - 1.5}] [ex
 
 # replica cascode on the axis, one unit beside each of the lowest cascode rows
 # A unit's gate bar on its row's source edge is carried across the gap to that row's gate bar on
-# both sides. Two pairs of met4 columns collect the units' straps, the inner pair the drains on
-# ib_main and the outer pair the sources, which reach down to the main replica's drain strap.
+# both sides. Two pairs of met4 columns collect the units' straps, the outer pair the drains on
+# ib_main and the inner pair the sources, which reach down to the main replica's drain strap
+# within the width of its fewest fingers.
 lassign $device(replica_cascode) cell w l fingers
 set unit_fingers [expr {$fingers / $replica_cascode_units}]
 set h [expr {$w / 2.0}]
@@ -447,19 +448,19 @@ foreach row $units {
     foreach side {1 -1} {
         rect metal1 [expr {$side * ($right - 0.2)}] [expr {$centre - $sign * ($h + 0.16)}] \
             [expr {$side * $bar_end}] [expr {$centre - $sign * ($h + 0.39)}]
-        rect via3 [expr {$side * 0.45}] [expr {$centre + 0.25}] [expr {$side * 1.25}] [expr {$centre + $h - 0.05}]
-        rect via3 [expr {$side * 1.75}] [expr {$centre - $h + 0.05}] [expr {$side * 2.55}] [expr {$centre - 0.25}]
+        rect via3 [expr {$side * 1.75}] [expr {$centre + 0.25}] [expr {$side * 2.55}] [expr {$centre + $h - 0.05}]
+        rect via3 [expr {$side * 0.45}] [expr {$centre - $h + 0.05}] [expr {$side * 1.25}] [expr {$centre - 0.25}]
     }
 }
 set units_top [expr {[lindex $units end 2] + $h}]
 set units_bottom [expr {[lindex $units 0 2] - $h}]
 foreach side {1 -1} {
-    rect metal4 [expr {$side * 0.4}] $units_bottom [expr {$side * 1.3}] $units_top
-    rect metal4 [expr {$side * 1.7}] [expr {$row_top + 0.2}] [expr {$side * 2.6}] $units_top
-    rect via3 [expr {$side * 1.75}] [expr {$row_top + 0.25}] [expr {$side * 2.55}] \
+    rect metal4 [expr {$side * 1.7}] $units_bottom [expr {$side * 2.6}] $units_top
+    rect metal4 [expr {$side * 0.4}] [expr {$row_top + 0.2}] [expr {$side * 1.3}] $units_top
+    rect via3 [expr {$side * 0.45}] [expr {$row_top + 0.25}] [expr {$side * 1.25}] \
         [expr {$row_top + [lindex $device(replica_main) 1] / 2.0 - 0.05}]
 }
-label_at ib_main metal4 0.4 [expr {$units_top - 1.5}] 1.3 [expr {$units_top - 0.5}]
+label_at ib_main metal4 1.7 [expr {$units_top - 1.5}] 2.6 [expr {$units_top - 0.5}]
 
 # buses and met4 columns over the main block
 set vss_bus_top [expr {$channel_bottom - 2.0}]

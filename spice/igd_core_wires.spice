@@ -27,6 +27,6 @@ cwire_vb_main vb_main vss 16f
 cwire_replica ib_main replica_drain 91f
 cwire_replica_top ib_main cascode_gate 27f
 cwire_replica_drain replica_drain cascode_gate 29f
-cwire_replica_vss replica_drain vss 26f
+cwire_replica_vss replica_drain vss 24f
 cwire_supply vdd vss 5.9p
 cwire_snubber snubber vss 11p
