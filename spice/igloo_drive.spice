@@ -30,7 +30,7 @@ cpad_in_ret rf_in_ret vss 0.2p
 xt1 rf_in rf_in_ret gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
 
 * driver and interstage
-xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv en_b vdd vss igd_driver
+xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv en_b bias_ready vdd vss igd_driver
 vsense_drv vd_drv t2_ct 0
 xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=4.89n l2=4.41n
 
@@ -44,7 +44,7 @@ xoutput t3_p t3_ct t3_n rf_out vss igd_output
 xcentre t3_ct vdd vss igd_centre_feed
 
 * bias and enable
-xbias iref vb_drv vb_main vb_aux en_b aux_off vdd vss igd_bias
+xbias iref vb_drv vb_main vb_aux en_b aux_off en bias_ready vdd vss igd_bias
 xenable en mode en_b aux_off vb_drv vb_main vb_aux vdd vss igd_enable
 
 .ends igloo_drive

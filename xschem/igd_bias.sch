@@ -10,6 +10,8 @@ C {devices/opin.sym} 0 80 0 0 {name=p3 lab=ib_main}
 C {devices/opin.sym} 0 120 0 0 {name=p4 lab=ib_aux}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=en_b}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=aux_off}
+C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=en}
+C {devices/opin.sym} 0 360 0 0 {name=p10 lab=bias_ready}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vss}
 T {reference input} 160 620 0 0 0.3 0.3 {}
@@ -169,6 +171,245 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=l42 lab=aux_off}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l43 lab=ib_aux}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l44 lab=vdd}
 T {10 units, stops ib_aux while aux_off is high, which en low also sets. A second switch on en_b in series left a node between them that the supply kick at the disable edge charged to 2.1 V} 1440 540 0 0 0.2 0.2 {}
+T {disable} 860 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 670 0 0 {name=l45 lab=iref}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l46 lab=en_b}
+C {devices/lab_pin.sym} 920 730 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 920 700 0 0 {name=l48 lab=vss}
+T {2 x 0.15 um, holds iref within 8 to 17 mV of vss against the 20 uA reference while en_b is high} 940 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 670 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l50 lab=en}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l51 lab=pmos_gate}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l52 lab=vdd}
+T {2 x 0.15 um, holds the mirror gates at vdd while en is low} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l86 lab=en}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l87 lab=mirror_drv}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l88 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l90 lab=en}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l91 lab=mirror_main}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 870 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l94 lab=en}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=l95 lab=mirror_aux}
+C {devices/lab_pin.sym} 1520 900 0 0 {name=l96 lab=vdd}
+T {1 x 0.15 um each, hold the nodes between the mirror and its switches at vdd while en is low. Left alone, they rose to 1.95 V on the supply kick at the disable edge} 900 950 0 0 0.2 0.2 {}
+T {start-up} 1860 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=M19 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 670 0 0 {name=l53 lab=pmos_gate}
+C {devices/lab_pin.sym} 1880 700 0 0 {name=l54 lab=bias_wait}
+C {devices/lab_pin.sym} 1920 730 0 0 {name=l55 lab=boost_stack}
+C {devices/lab_pin.sym} 1920 700 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 800 0 0 {name=M20 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 770 0 0 {name=l57 lab=boost_stack}
+C {devices/lab_pin.sym} 1880 800 0 0 {name=l58 lab=en}
+C {devices/lab_pin.sym} 1920 830 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1920 800 0 0 {name=l60 lab=vss}
+T {4 x 0.5 um each, pull the mirror gate down from the enable edge until the bias is ready. The gate holds about 3 pF even with its devices off, so M2 alone needs some 20 ns to bring it from vdd.
+The mirror overshoots meanwhile, and M14 with it, so bias_ready waits for vb_drv to pass its final value} 1940 850 0 0 0.2 0.2 {}
+T {bias ready} 1760 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M14 L=0.5 W=8 nf=2 mult=14
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l62 lab=pmos_gate}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l63 lab=bias_low}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l64 lab=vdd}
+T {14 units, 56 uA, and with M28 18 units, 72 uA, 0.56 of what M15 carries at the final vb_drv} 1840 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 100 0 0 {name=M28 L=0.5 W=8 nf=2 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 70 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 3280 100 0 0 {name=l114 lab=pmos_gate}
+C {devices/lab_pin.sym} 3320 130 0 0 {name=l115 lab=hysteresis}
+C {devices/lab_pin.sym} 3320 100 0 0 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 300 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 270 0 0 {name=l117 lab=hysteresis}
+C {devices/lab_pin.sym} 3280 300 0 0 {name=l118 lab=bias_ready}
+C {devices/lab_pin.sym} 3320 330 0 0 {name=l119 lab=bias_low}
+C {devices/lab_pin.sym} 3320 300 0 0 {name=l120 lab=vdd}
+T {4 more units until bias_ready rises, so that bias_low snaps through the inverter threshold. Without them it hovered there for 5 ns at ss while the mirror was boosted} 3340 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M15 L=0.15 W=9 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l65 lab=bias_low}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l66 lab=ib_drv}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l68 lab=vss}
+T {two 4.5 um fingers, half the driver replica, 128 uA at the final vb_drv. bias_ready rises with vb_drv 27 to 59 mV below its final value and falls again 37 to 93 mV below it.} 1840 340 0 0 0.2 0.2 {}
+T {A single 4.5 um finger does not match, since the kit's model gives it 0.85 to 1.35 times a replica finger's current} 1840 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 70 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l70 lab=en}
+C {devices/lab_pin.sym} 2120 130 0 0 {name=l71 lab=bias_low}
+C {devices/lab_pin.sym} 2120 100 0 0 {name=l72 lab=vdd}
+T {1 x 0.15 um, holds bias_low high while en is low, when M14 and M15 are both off} 2140 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=M17 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 70 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l74 lab=bias_low}
+C {devices/lab_pin.sym} 2420 130 0 0 {name=l75 lab=bias_ready}
+C {devices/lab_pin.sym} 2420 100 0 0 {name=l76 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 270 0 0 {name=l77 lab=bias_ready}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l78 lab=bias_low}
+C {devices/lab_pin.sym} 2420 330 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2420 300 0 0 {name=l80 lab=vss}
+T {inverter, 4 and 0.5 x 0.15 um, so that bias_ready rises quickly at ss. bias_low rests at 0.08 to 0.26 V once ready} 2440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 70 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l98 lab=bias_ready}
+C {devices/lab_pin.sym} 2720 130 0 0 {name=l99 lab=bias_wait}
+C {devices/lab_pin.sym} 2720 100 0 0 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M25 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 270 0 0 {name=l101 lab=bias_wait}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l102 lab=bias_ready}
+C {devices/lab_pin.sym} 2720 330 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 2720 300 0 0 {name=l104 lab=vss}
+T {inverter for M19} 2740 340 0 0 0.2 0.2 {}
 T {wire-load estimates, removed once the layout is extracted} 200 860 0 0 0.3 0.3 {}
 T {about 0.15 fF/um, for routes of 200 to 350 um to the pad and the replicas} 200 1060 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1000 0 0 {name=Cwire_iref m=1 value=50f footprint=1206 device="wire-load estimate"}

@@ -12,6 +12,7 @@ C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=ct_drv}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vd_drv}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vb_drv}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=en_b}
+C {devices/ipin.sym} 0 400 0 0 {name=p11 lab=bias_ready}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vss}
 T {driver pair} 260 -120 0 0 0.3 0.3 {}
@@ -161,16 +162,16 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l46 lab=en_inverted}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l47 lab=short_gate}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l48 lab=vdd}
-T {16 um, charges C7 and closes the short within a nanosecond of the disable edge} 540 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R7 W=0.35 L=17.6 model=res_high_po spiceprefix=X mult=1}
+T {16 um, closes the short within a nanosecond of the disable edge} 540 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R7 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l49 lab=short_gate}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l50 lab=en_b}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l50 lab=release}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l51 lab=vss}
-T {17 k, with C7 the slow release} 930 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {5 k, with C7 about 8 ns from bias_ready, so that ct_drv, which trails vb_drv through R1 and C1, has mostly risen before the gates are let go} 930 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l52 lab=short_gate}
-C {devices/lab_pin.sym} 1100 630 0 0 {name=l53 lab=vss}
-T {1.8 pF, 31 ns with R7, the short opens near 40 ns, twice the bias settling} 1130 590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1100 630 0 0 {name=l53 lab=vdd}
+T {1 pF to vdd rather than vss, so that short_gate rises with a supply ramp before any logic works} 1130 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,6 +202,37 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l59 lab=en_b}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l61 lab=vss}
 T {0.5 um, inverter pull-down} 1440 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 570 0 0 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l75 lab=bias_ready}
+C {devices/lab_pin.sym} 1720 630 0 0 {name=l76 lab=short_gate}
+C {devices/lab_pin.sym} 1720 600 0 0 {name=l77 lab=vdd}
+T {4 um, holds the short closed until igd_bias reports vb_drv near its final value, at power-up too} 1640 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 570 0 0 {name=l78 lab=release}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l79 lab=bias_ready}
+C {devices/lab_pin.sym} 1920 630 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l81 lab=vss}
+T {2 um, releases the short once the bias is ready. bias_ready is held low while en is low, so no series device on en is needed,
+and a stack of two left a node that the disable edge pulled below vss} 1940 720 0 0 0.2 0.2 {}
 T {wire loads} 260 800 0 0 0.3 0.3 {}
 C {devices/capa.sym} 300 900 0 0 {name=C8 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 300 870 0 0 {name=l62 lab=gp}
