@@ -1,22 +1,24 @@
-igloo-drive device stress at 6 dBm, disabled, enable edge, low and high power, mode and disable edges
+igloo-drive device stress at 6 dBm, power-up, disabled, enable edge, low and high power, mode and disable edges
 .param drive_dbm = 6
 .include spice/transformers.spice
 .include spice/igloo_drive.spice
 .param lgnd = 0.1n
-vsup vsupply 0 {vdd}
+vsup vsupply 0 pwl(0 0 20n 0 30n {vdd})
 .include benches/package.spice
 xdut rf_in 0 rf_out en mode iref vdd vss igloo_drive
 .include benches/source.spice
 bemf emf 0 v = sqrt(0.4*pwr(10, {drive_dbm}/10)) * min(time/20n, 1) * sin(6.283185307*2.4e9*time)
-ven en 0 pwl(0 0 60n 0 60.1n {vdd} 280n {vdd} 280.1n 0)
-vmode mode 0 pwl(0 0 150n 0 150.1n {vdd} 230n {vdd} 230.1n 0)
 
-* output is interpolated onto a 10 ps grid to keep the raw file near 50 MB, which can read a
+* en rises with the supply, with the drive already present
+ven en 0 pwl(0 0 20n 0 30n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd} 330n {vdd} 330.1n 0)
+vmode mode 0 pwl(0 0 220n 0 220.1n {vdd} 290n {vdd} 290.1n 0)
+
+* output is interpolated onto a 10 ps grid to keep the raw file near 80 MB, which can read a
 * 2.4 GHz peak low by about 0.3 %
 .options interp
 .control
 save all
-tran 10p 320n 0 4p
+tran 10p 370n 0 4p
 write peak.raw
 .endc
 .end

@@ -13,6 +13,8 @@ RAMP_END = 20e-9
 RAMP_GAP = 30e-9
 SETTLE_CYCLES = 10
 SETTLE_GAP = 100e-9
+DISABLED_WINDOW = 100e-9
+DISABLED_SETTLE = 200e-9
 FLOOR_V = 1e-9
 COMMON_MODE = {
     "driver_gates": ("xdut.gp_drv", "xdut.gn_drv"),
@@ -199,7 +201,22 @@ def quiescent(folder):
     emit("idle_dbv", measure.dbv(max(idle), FLOOR_V))
 
 
-BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent}
+def disabled(folder):
+    data = vectors(folder / "disabled.raw")
+    time = data["time"]
+    stop = time[-1]
+    if stop < DISABLED_SETTLE:
+        raise measure.MeasureError(f"the disabled run ends at {stop:g} s, before {DISABLED_SETTLE:g} s")
+    start = stop - DISABLED_WINDOW
+    supply = -measure.window_mean(time, current(data, "vsup"), start, stop)
+    reference = -measure.window_mean(time, current(data, "vref_supply"), start, stop)
+    emit("ioff_ua", 1e6 * supply)
+    emit("iref_off_v", measure.window_mean(time, voltage(data, "iref"), start, stop))
+    emit("iref_off_ua", 1e6 * reference)
+
+
+BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent,
+           "disabled": disabled}
 
 
 def main(argv=None):
