@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CELLS := igd_driver igd_core igd_bias igd_enable
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := function drive_hp drive_lp sparam quiescent peak cmz
+BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_loop disabled
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 

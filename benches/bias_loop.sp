@@ -17,7 +17,7 @@ cpad_in_ret 0 vss 0.2p
 xt1 rf_in 0 gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
 vloop_drv ib_drv ib_drv_stack dc 0 ac {loop_v_drv}
 iloop_drv 0 ib_drv dc 0 ac {loop_i_drv}
-xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv ib_drv_stack en_b vdd vss igd_driver
+xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv ib_drv_stack en_b bias_ready vdd vss igd_driver
 vsense_drv vd_drv t2_ct 0
 xt2 dp t2_ct dn gp ct_main gn igd_xfmr_ct_ct l1=4.89n l2=4.41n
 vloop_main ib_main ib_main_stack dc 0 ac {loop_v_main}
@@ -27,7 +27,7 @@ vsense_p t3_p outp 0
 vsense_n t3_n outn 0
 xoutput t3_p t3_ct t3_n rf_out vss igd_output
 xcentre t3_ct vdd vss igd_centre_feed
-xbias iref ib_drv ib_main vb_aux vb_drv vb_main en_b aux_off vdd vss igd_bias
+xbias iref ib_drv ib_main vb_aux vb_drv vb_main en_b aux_off en bias_ready vdd vss igd_bias
 xenable en 0 en_b aux_off vb_drv vb_main vb_aux vdd vss igd_enable
 
 .control

@@ -13,6 +13,8 @@ RAMP_END = 20e-9
 RAMP_GAP = 30e-9
 SETTLE_CYCLES = 10
 SETTLE_GAP = 100e-9
+DISABLED_WINDOW = 100e-9
+DISABLED_SETTLE = 200e-9
 FLOOR_V = 1e-9
 COMMON_MODE = {
     "driver_gates": ("xdut.gp_drv", "xdut.gn_drv"),
@@ -294,8 +296,22 @@ def bias_loop(folder):
         emit(f"fc_{name}_mhz", 1e-6 * crossing)
 
 
+def disabled(folder):
+    data = vectors(folder / "disabled.raw")
+    time = data["time"]
+    stop = time[-1]
+    if stop < DISABLED_SETTLE:
+        raise measure.MeasureError(f"the disabled run ends at {stop:g} s, before {DISABLED_SETTLE:g} s")
+    start = stop - DISABLED_WINDOW
+    supply = -measure.window_mean(time, current(data, "vsup"), start, stop)
+    reference = -measure.window_mean(time, current(data, "vref_supply"), start, stop)
+    emit("ioff_ua", 1e6 * supply)
+    emit("iref_off_v", measure.window_mean(time, voltage(data, "iref"), start, stop))
+    emit("iref_off_ua", 1e6 * reference)
+
+
 BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent,
-           "tracking": tracking, "bias_loop": bias_loop}
+           "tracking": tracking, "bias_loop": bias_loop, "disabled": disabled}
 
 
 def main(argv=None):

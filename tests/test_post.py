@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from igloo import measure, post
+from tests.conftest import CASES
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -123,3 +124,28 @@ def test_loop_figures_of_known_loops(ngspice, capsys):
         expected, at = two_pole_margin(gm * 1e4, 1 / (2 * np.pi * 1e-8), 1 / (2 * np.pi * 1e-9))
         assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected, abs=0.5)
         assert float(printed[f"fc_{name}_mhz"]) == pytest.approx(at / 1e6, rel=0.02)
+
+
+def figures(capsys, folder, bench):
+    assert post.main([bench, "--folder", str(folder)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_disabled_currents_and_reference_pin(ngspice, capsys):
+    folder = ngspice((CASES / "disabled.sp").read_text())
+    values = figures(capsys, folder, "disabled")
+    reference_ua = 20 + (1.5 - 0.02) / 10e6 * 1e6
+    assert values["ioff_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert values["iref_off_ua"] == pytest.approx(reference_ua, rel=1e-3)
+    assert values["iref_off_v"] == pytest.approx(reference_ua * 1e-6 * 1e3, rel=1e-3)
+
+
+def test_disabled_run_too_short_fails(ngspice):
+    folder = ngspice((CASES / "disabled.sp").read_text().replace("tran 1n 300n", "tran 1n 150n"))
+    assert post.main(["disabled", "--folder", str(folder)]) == 1
+
+
+def test_disabled_without_reference_current_fails(ngspice):
+    folder = ngspice((CASES / "disabled.sp").read_text().replace(" i(vref_supply)", ""))
+    assert post.main(["disabled", "--folder", str(folder)]) == 1
