@@ -42,7 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 670 0 0 {name=l5 lab=pmos_gate}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l5 lab=reference_drain}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l8 lab=vss}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2300 430 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 2280 400 0 0 {name=l56 lab=vss}
 T {12.8 k, 62 uA at vb_drv} 2330 390 0 0 0.2 0.2 {}
 T {disable} 860 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M12 L=0.15 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -206,26 +206,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 670 0 0 {name=l145 lab=iref}
-C {devices/lab_pin.sym} 880 700 0 0 {name=l146 lab=en_b}
-C {devices/lab_pin.sym} 920 730 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 920 670 0 0 {name=l145 lab=pmos_gate}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l146 lab=en}
+C {devices/lab_pin.sym} 920 730 0 0 {name=l147 lab=reference_drain}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l148 lab=vss}
-T {2 x 0.15 um, holds iref within 8 to 17 mV of vss against the 20 uA reference while en_b is high} 940 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1
+T {16 x 0.15 um, opens M2's drain while en is low. iref stays on its diode M1 at its working voltage, with its 20 uA from the reference source and none from vdd, so the mirror starts without first recharging iref} 940 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M13 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 670 0 0 {name=l149 lab=vdd}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l150 lab=en}
-C {devices/lab_pin.sym} 1220 730 0 0 {name=l151 lab=pmos_gate}
-C {devices/lab_pin.sym} 1220 700 0 0 {name=l152 lab=vdd}
-T {2 x 0.15 um, holds the mirror gates at vdd while en is low} 1240 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 670 0 0 {name=l149 lab=pmos_gate}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l150 lab=iref}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l152 lab=vss}
+T {0.42 x 2 um, about 1 uA from iref in every state. While M12 is open it holds the mirror gate one subthreshold gate voltage below vdd, so the gate has less to fall at the enable edge} 1240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -356,7 +356,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l165 lab=bias_low}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l166 lab=ib_drv}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l166 lab=vb_drv}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l168 lab=vss}
 T {two 4.5 um fingers, half the driver replica, 128 uA at the final vb_drv. bias_ready rises with vb_drv 27 to 59 mV below its final value and falls again 37 to 93 mV below it.} 1840 340 0 0 0.2 0.2 {}
