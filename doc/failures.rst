@@ -463,3 +463,104 @@ at the high-capacitance ss corner. The same bench on copies with four MIMs of 28
 five of 28 um gave a worst of 5.34, 5.22, 6.32 and 8.33 ohm. The trap is now four MIMs of 28.5 um
 (about 6.5 pF), which reads 4.41, 4.84 and 5.22 ohm at tt, ss and ff. At ss, 1.35 V, 85 C the drive_hp
 bench on the copy with four 28 um MIMs gave 16.54 dBm and 30.5 %.
+
+Replica drains that did not follow their pairs
+----------------------------------------------
+
+``signoff sim signoff/igloo_drive.toml quiescent --corner tt --at vdd=1.35,1.5,1.65 --at temp=27
+--samples 0`` (extracted core, package model) gave a main-pair idle current of 10.98, 12.58 and
+14.16 mA, 28.9 % more at 1.65 V than at 1.35 V, and a driver idle current of 4.96, 5.40 and 5.82 mA
+(17.2 %). Each replica was a diode, so its drain sat at its own gate near 0.6 to 0.7 V while the main
+drains idle at vdd less the cascode's gate-source voltage and the driver drains at vdd less the drop,
+and short-channel DIBL raised the pairs' current with the supply. A cascode over a diode replica
+cannot lift the replica's drain above its gate. Each replica now has a thick-oxide cascode (the
+main one on cascode_gate, the driver one on vdd), the mirror feeds the top of each stack, and a
+resistor divider in igd_bias holds the replica gate 0.2 V below that top. The reference pair M1 and
+M2 went from 1 to 2 um, because M2's drain follows the supply and its current moved 3.7 % at 1 um
+(2.6 % at 2 um). The tracking bench (``signoff sim signoff/igloo_drive.toml tracking --corner tt``)
+then gave 6.0 % for the main pair and 1.7 % for the driver.
+
+Slow replica start-up with the first divider
+--------------------------------------------
+
+With an upper divider resistor of 4.3 kohm over 12.3 kohm (67 uA), vb_main came within 1 % of its
+final value 83 ns after the enable edge at ss, -40 C, 1.35 V, against 39 ns for the diode replica
+(scratch decks on the extracted core under build/, not a project bench). While the replica was
+still off, the stack top rose to within 30 mV of the supply, the mirror's output left saturation
+and its current fell from 378 to 145 uA, so the centre tap charged through the upper resistor alone.
+A diode clamp from the stack top to vb_main (79 to 84 ns) and a 1.8 pF MIM across the upper
+resistor (95 ns) did not help. An upper resistor of 1.5 kohm gave 41 ns on the tracking bench.
+
+Driver overstress while the supply rises
+----------------------------------------
+
+The peak bench with its power-up state (the drive present while vdd is off, then vdd rising in
+10 ns with en following it) gave vgd_driver = vmax_1v8 = 2.156 V at 31.1 ns on the previous circuits
+(``signoff sim signoff/igloo_drive.toml peak --corner ff --at vdd=1.65 --at temp=-40``). With en
+following the supply, en_b never rose, so the gate short opened as the supply came up, while vb_drv
+sat at 0.19 to 0.23 V from 30 to 45 ns because the mirror gate had followed vdd to 1.21 V and M2 then
+slewed it down. The short is now released by bias_ready, a comparator in igd_bias that rises when a
+copy of two driver-replica fingers on vb_drv outruns a fraction of the mirror current. The same run
+then gave 1.715 V after the power-up release.
+
+Floating nodes between the mirror and its switches
+--------------------------------------------------
+
+Once en low held the mirror gate at vdd, mirror_drv and mirror_main sat between an off mirror pfet
+and its off switch, and the supply kick at the disable edge and the rising mirror gate pushed them to
+1.9516 V at 149 ns, so the switch M8 saw 1.95 V (the peak bench at ff, 1.65 V, -40 C on an
+intermediate circuit). Three small pfets (M21 to M23) now hold those nodes at vdd while en is low.
+On the same intermediate circuit a series stack on the short's release path took 1.908 V across one
+device at the disable edge, so the release is a single nfet on bias_ready, which en low holds low.
+
+Bias-ready comparator on the wrong net after the merge
+------------------------------------------------------
+
+Once the replica tracking and the bias-ready comparator were joined, the peak bench gave
+vgd_driver = 1.889 V at ss, 1.65 V, -40 C at 169.9 ns, 20 ns after the enable edge
+(``signoff sim signoff/igloo_drive.toml peak --corner ff,ss --at vdd=1.65 --at temp=-40``). bias_ready
+rose 2 ns after the mirror started, with vb_drv at 0.62 V of its final 0.84 V and ct_drv at 0.15 V,
+so the short opened on gates that were still far below their bias. The comparator's gate had been
+drawn on igd_bias's port ib_drv, which had been the driver bias node and now is the top of the
+replica stack, near the supply during start-up. The gate is now on vb_drv, and the same run gave
+1.698 V.
+
+Bias start-up delayed by the disable switches
+---------------------------------------------
+
+With iref shunted to vss and the mirror gate held at vdd while disabled, the tracking bench gave a
+start-up of 52.9 ns at ss, -40 C against the 45 ns of bias_startup (``signoff sim
+signoff/igloo_drive.toml tracking --corner tt,ss,ff --samples 0``), and the drive benches at ss
+missed spur_lp (-34.4 dBc at -40 C, 1.35 V), spur_cm_hp (-38.1 dBV) and spur_cm_lp (-37.2 dBV)
+because the bias still moved inside their windows (``signoff sim signoff/igloo_drive.toml drive_lp
+drive_hp --corner ss --samples 0``). The waveforms showed iref recharging its 0.7 pF from vss in
+about 15 ns and the mirror gate falling from vdd for 11 ns before the mirror conducted, since at ss,
+-40 C, 1.35 V the mirror runs with its gate near 0.2 V. Three changes were tried on copies, each with
+the tracking bench at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Start-up at ss
+     - Main pair's change over supply at ss, -40 C
+   * - M1 and M2 at 4 um in place of 8 um
+     - 51.0 ns
+     - 14.2 %
+   * - M1 and M2 at 1 um long
+     - 51.3 ns
+     - 10.5 %
+   * - pull-down on the mirror gate 2 and 3 times wider
+     - 54.5 and 62.6 ns
+     - 9.0 %
+   * - M2's drain opened by a switch while disabled, so iref stays on its diode
+     - 48.6 ns
+     - 11.7 %
+   * - as the last, with a 1 uA sink from iref that holds the mirror gate a subthreshold gate voltage
+       below vdd while disabled, and the switch at 16 um
+     - 41.1 ns
+     - 9.6 %
+
+The design takes the last. iref now sits at 0.72 to 0.80 V with its 20 uA while disabled, drawn from
+the reference source and not from vdd, and the vdd pin draws about 1 uA. The drive benches at ss
+then met every spur row, the worst being spur_lp at -47.4 dBc and spur_cm_lp at -45.5 dBV.
