@@ -562,5 +562,5 @@ the tracking bench at tt, ss and ff.
      - 9.6 %
 
 The design takes the last. iref now sits at 0.72 to 0.80 V with its 20 uA while disabled, drawn from
-the reference source and not from vdd, and the vdd pin draws about 1 uA. The drive benches at ss
-then met every spur row, the worst being spur_lp at -47.4 dBc and spur_cm_lp at -45.5 dBV.
+the reference source and not from vdd, and the vdd pin draws about 1 uA. The same drive run at ss
+then met every spur row, the worst being spur_lp at -47.3 dBc and spur_cm_lp at -45.8 dBV.
