@@ -564,3 +564,14 @@ the tracking bench at tt, ss and ff.
 The design takes the last. iref now sits at 0.72 to 0.80 V with its 20 uA while disabled, drawn from
 the reference source and not from vdd, and the vdd pin draws about 1 uA. The same drive run at ss
 then met every spur row, the worst being spur_lp at -47.3 dBc and spur_cm_lp at -45.8 dBV.
+
+NAND stack pulled below ground when en and mode fall together
+-------------------------------------------------------------
+
+The peak bench never dropped en and mode at the same instant. With mode falling at the disable edge
+from high power, ``signoff sim signoff/igloo_drive.toml peak --corner ff,tt,ss --at vdd=1.65 --at
+temp=-40`` on a copy gave vmax_1v8 = 2.079 V at ff, across M5 of igd_enable's NAND (aux_off to
+nand_stack). Both stack devices opened within the same 100 ps, their gate overlap pulled the bare
+node between them to -0.31 V, and aux_off rose with the supply kick of the disable edge to 1.79 V. A
+MIM of about 130 fF now holds nand_stack, and the same run gave 1.864 V at ff with the driver as the
+worst device. The peak bench now drops mode with en at its disable edge.

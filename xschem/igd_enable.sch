@@ -105,6 +105,10 @@ C {devices/lab_pin.sym} 580 500 0 0 {name=l22 lab=mode}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l24 lab=vss}
 T {as M5} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 470 0 0 {name=l37 lab=nand_stack}
+C {devices/lab_pin.sym} 800 530 0 0 {name=l38 lab=vss}
+T {about 130 fF. With en and mode falling together both stack devices open at once, and their gate overlap pulled the bare node to -0.31 V while aux_off rose with the supply kick, 2.1 V across M5} 830 490 0 0 0.2 0.2 {}
 T {bias pull-downs} 1160 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
