@@ -21,6 +21,8 @@ COMMON_MODE = {
     "cascode_drains": ("xdut.outp", "xdut.outn"),
 }
 CASCODE_GATE = "xdut.xcore.cascode_gate"
+FLAT_BAND = (2.2e9, 2.7e9, 51)
+MATCH_BAND = (2.4e9, 2.5e9, 11)
 DRIVER = ("xdut.xdriver.xm1", "xdut.xdriver.xm2")
 
 
@@ -127,18 +129,33 @@ def stability(s11, s12, s21, s22):
     return k, abs(delta)
 
 
+def sparameter(data, name):
+    if name not in data:
+        raise measure.MeasureError(f"the raw file has no {name}")
+    return data[name]
+
+
+def in_band(frequency, band):
+    low, high, points = band
+    inside = (frequency >= low - 1) & (frequency <= high + 1)
+    if inside.sum() < points or frequency[inside].min() > low + 1 or frequency[inside].max() < high - 1:
+        raise measure.MeasureError(f"the sweep does not hold {points} points from {low / 1e9:g} to {high / 1e9:g} GHz")
+    return inside
+
+
 def sparam(folder):
     for mode in ("hp", "lp"):
         data = vectors(folder / f"sparam_{mode}.raw")
-        k, delta = stability(data["s_1_1"], data["s_1_2"], data["s_2_1"], data["s_2_2"])
+        k, delta = stability(*(sparameter(data, name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
         fine = vectors(folder / f"sparam_band_{mode}.raw")
-        frequency = fine["frequency"].real
-        gain = 20 * np.log10(np.abs(fine["s_2_1"]))
-        band = (frequency >= 2.2e9 - 1) & (frequency <= 2.7e9 + 1)
-        if band.sum() < 51 or frequency[band].min() > 2.2e9 + 1 or frequency[band].max() < 2.7e9 - 1:
-            raise measure.MeasureError("the band sweep does not hold 51 points from 2.2 to 2.7 GHz")
+        frequency = sparameter(fine, "frequency").real
+        gain = 20 * np.log10(np.abs(sparameter(fine, "s_2_1")))
+        reflection = 20 * np.log10(np.abs(sparameter(fine, "s_1_1")))
+        flat = in_band(frequency, FLAT_BAND)
+        match = in_band(frequency, MATCH_BAND)
         emit(f"gain_{mode}_db", float(np.interp(measure.F0, frequency, gain)))
-        emit(f"flat_{mode}_db", float(gain[band].max() - gain[band].min()))
+        emit(f"flat_{mode}_db", float(gain[flat].max() - gain[flat].min()))
+        emit(f"s11_{mode}_db", float(reflection[match].max()))
         emit(f"kmin_{mode}", float(k.min()))
         emit(f"dmax_{mode}", float(delta.max()))
 
