@@ -24,10 +24,16 @@ xfeed_damp vdd feed sky130_fd_pr__res_generic_po w=20 l=4
 
 * input pads and balun
 * T1's primary returns through a pin of its own, which the board ties to the source's ground, so
-* that the output current in chip ground closes no loop through the input.
-cpad_in rf_in vss 0.2p
-cpad_in_ret rf_in_ret vss 0.2p
-xt1 rf_in rf_in_ret gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
+* that the output current in chip ground closes no loop through the input. The rf_in pad sits over
+* a metal shield tied to rf_in_ret for the same reason, since its capacitance to chip vss closed
+* that loop again. The 20 fF from the pad's edge past the shield and the shield's 0.15 pF to the
+* substrate are estimates.
+* T1 and the gate shunt in igd_driver match the source only to about -5 dB, because a closer match
+* loses the gate swing's rise across the band that keeps flat_hp within 3 dB at ss.
+cpad_in rf_in rf_in_ret 0.18p
+cpad_in_edge rf_in vss 20f
+cpad_in_ret rf_in_ret vss 0.35p
+xt1 rf_in rf_in_ret gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=2.56n l2=11.81n
 
 * driver and interstage
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv en_b vdd vss igd_driver

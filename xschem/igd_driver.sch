@@ -97,24 +97,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.1
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l29 lab=dn}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l30 lab=gp}
 T {as C3} 1130 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=11.15 L=11.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=5.51 L=5.51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l32 lab=gn}
-T {255 fF across the secondary, tunes T1 with the gate capacitance} 1330 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=1.41 L=8.25 model=res_high_po spiceprefix=X mult=1}
+T {64 fF across the secondary, tunes T1 above the band so that the gate swing rises across it against the interstage's fall at ss} 1330 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=2.85 L=3.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l33 lab=gp}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l35 lab=vss}
-T {2.2 k, loaded Q of the gate tank and the gate swing at full drive} 1530 290 0 0 0.2 0.2 {}
+T {582 ohm, takes the drive that T1 used to reflect and holds the gate swing at 6 dBm to 0.71 V at ff, 1.65 V, -40 C} 1530 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=3.95 L=3.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l36 lab=dp}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l37 lab=dn}
 T {34 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=3.07 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=2.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l38 lab=dp}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l40 lab=vss}
-T {247 ohm, lowers the interstage Q so that the cap corners stay within the flatness row} 1930 290 0 0 0.2 0.2 {}
+T {217 ohm, lowers the interstage Q so that ss stays within the flatness row with the input matched closer} 1930 290 0 0 0.2 0.2 {}
 T {gate short} 260 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=5 nf=1 mult=24
 ad="'W * 0.145'"
