@@ -12,9 +12,10 @@ ven en 0 {vdd}
 * the top level of spice/igloo_drive.spice, opened at the top of each replica stack
 * Each loop is broken between igd_bias and the stack by a probe source, and a current is injected
 * on the bias side. One run drives the probe and one the injection, for each loop in turn.
-cpad_in rf_in vss 0.2p
-cpad_in_ret 0 vss 0.2p
-xt1 rf_in 0 gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=7.12n l2=8.99n
+cpad_in rf_in 0 0.18p
+cpad_in_edge rf_in vss 20f
+cpad_in_ret 0 vss 0.35p
+xt1 rf_in 0 gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=2.56n l2=11.81n
 vloop_drv ib_drv ib_drv_stack dc 0 ac {loop_v_drv}
 iloop_drv 0 ib_drv dc 0 ac {loop_i_drv}
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv ib_drv_stack en_b bias_ready vdd vss igd_driver
