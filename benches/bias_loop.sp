@@ -15,7 +15,8 @@ ven en 0 {vdd}
 cpad_in rf_in 0 0.18p
 cpad_in_edge rf_in vss 20f
 cpad_in_ret 0 vss 0.35p
-xt1 rf_in 0 gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=2.56n l2=11.81n
+xt1 rf_in 0 gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=3.95n l2=11.98n
+xterm rf_in 0 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
 vloop_drv ib_drv ib_drv_stack dc 0 ac {loop_v_drv}
 iloop_drv 0 ib_drv dc 0 ac {loop_i_drv}
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv ib_drv_stack en_b bias_ready vdd vss igd_driver

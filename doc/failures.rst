@@ -575,3 +575,48 @@ nand_stack). Both stack devices opened within the same 100 ps, their gate overla
 node between them to -0.31 V, and aux_off rose with the supply kick of the disable edge to 1.79 V. A
 MIM of about 130 fF now holds nand_stack, and the same run gave 1.864 V at ff with the driver as the
 worst device. The peak bench now drops mode with en at its disable edge.
+
+Amplifier unstable in its package
+---------------------------------
+
+With the package model in place, ``signoff sim signoff/igloo_drive.toml sparam --corner tt,ss,ff
+--at vdd=1.35,1.65 --at temp=-40,85 --samples 0`` gave a least K of 0.215 in high-power mode at ff,
+1.65 V, -40 C (at 2.19 GHz), 0.815 at tt and 0.977 at ss, all at lgnd = 0.1 nH, although T1's
+primary already returned through rf_in_ret. A seven-port characterisation of the chip in scratch
+decks reproduced the bench's K to three digits and found the path: the rf_in pad's 0.2 pF to chip vss
+put the ground bounce of the output current onto the input. With that pad taken out, S12 at 2.4 GHz
+at ff, -40 C, 1.65 V and lgnd = 0.3 nH fell from -47.3 to -78.2 dB. The rf_in pad now sits over a
+shield tied to rf_in_ret, with an estimated 20 fF from its edge to the substrate, and K then stayed
+above 1 at both ground inductances.
+
+Input match against flatness at ss
+----------------------------------
+
+The first input matches put the absorbing resistance at the driver's gates alone. Three were
+recorded with the sparam bench at tt, ss and ff (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Match
+     - Worst S11, 2.4 to 2.5 GHz
+     - flat_hp and flat_lp at ss, -40 C, 1.65 V
+   * - T1 3.0 and 9.83 nH, gate tuning 11.92 um, gate shunt 376 ohm
+     - -10.70 dB
+     - 4.40 and 3.63 dB
+   * - as above with the drain shunt at 237 ohm and the neutralisation MIMs at 45 fF
+     - -10.74 dB
+     - 4.32 and 3.56 dB
+   * - T1 2.56 and 11.81 nH, gate tuning 64 fF, gate shunt 582 ohm, drain shunt 217 ohm
+     - -4.68 dB
+     - 2.76 and 2.77 dB
+
+A stage-by-stage .ac of the first showed why. Its gate swing per volt of source was flat within
+0.3 dB from 2.2 to 2.7 GHz, where the unmatched design's rose by 1.8 dB, while the driver's gain
+falls by 4.1 dB and the output stage's by 2.3 dB across the band and only T2's step-up rises. A match
+made at the gates therefore loses the rise that holds flat_hp at ss. The design now puts a 133 ohm
+res_high_po across T1's primary as well (T1 3.95 and 11.98 nH, gate tuning about 150 fF, gate shunt
+1.26 kohm, drain shunt 212 ohm). On the circuits as committed, ``signoff sim signoff/igloo_drive.toml
+sparam --corner tt,ss,ff --samples 0`` gave a worst S11 of -10.98 dB, flat_hp 2.83 dB, flat_lp
+2.78 dB, gain_lp 14.50 dB and a least K of 4.75 at lgnd = 0.3 nH, and the peak bench gave a driver
+gate swing of 0.691 V at ff, 1.65 V, -40 C.

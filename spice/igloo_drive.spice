@@ -28,12 +28,14 @@ xfeed_damp vdd feed sky130_fd_pr__res_generic_po w=20 l=4
 * a metal shield tied to rf_in_ret for the same reason, since its capacitance to chip vss closed
 * that loop again. The 20 fF from the pad's edge past the shield and the shield's 0.15 pF to the
 * substrate are estimates.
-* T1 and the gate shunt in igd_driver match the source only to about -5 dB, because a closer match
-* loses the gate swing's rise across the band that keeps flat_hp within 3 dB at ss.
+* The 133 ohm across T1's primary and the gate shunt in igd_driver absorb the drive that T1 would
+* reflect, so the source sees a match without the driver getting more gate swing. Matched at the
+* gates alone, the swing lost the rise across the band that keeps flat_hp within 3 dB at ss.
 cpad_in rf_in rf_in_ret 0.18p
 cpad_in_edge rf_in vss 20f
 cpad_in_ret rf_in_ret vss 0.35p
-xt1 rf_in rf_in_ret gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=2.56n l2=11.81n
+xt1 rf_in rf_in_ret gp_drv ct_drv gn_drv igd_xfmr_se_ct l1=3.95n l2=11.98n
+xterm rf_in rf_in_ret vss sky130_fd_pr__res_high_po w=5.73 l=1.06
 
 * driver and interstage
 xdriver gp_drv gn_drv dp dn ct_drv vd_drv vb_drv ib_drv en_b bias_ready vdd vss igd_driver

@@ -114,24 +114,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.1
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l29 lab=dn}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l30 lab=gp}
 T {as C3} 1130 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=5.51 L=5.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l32 lab=gn}
-T {64 fF across the secondary, tunes T1 above the band so that the gate swing rises across it against the interstage's fall at ss} 1330 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=2.85 L=3.85 model=res_high_po spiceprefix=X mult=1}
+T {about 150 fF across the secondary, tunes T1 with its primary shunt so that the gate swing rises across the band against the interstage's fall at ss} 1330 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=1.41 L=4.28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l33 lab=gp}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l35 lab=vss}
-T {582 ohm, takes the drive that T1 used to reflect and holds the gate swing at 6 dBm to 0.71 V at ff, 1.65 V, -40 C} 1530 290 0 0 0.2 0.2 {}
+T {1.26 kohm, with the primary shunt takes the drive that T1 used to reflect, so the gate swing at 6 dBm is 0.69 V at ff, 1.65 V, -40 C} 1530 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=3.95 L=3.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l36 lab=dp}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l37 lab=dn}
 T {34 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=2.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=2.45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l38 lab=dp}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l40 lab=vss}
-T {217 ohm, lowers the interstage Q so that ss stays within the flatness row with the input matched closer} 1930 290 0 0 0.2 0.2 {}
+T {212 ohm, lowers the interstage Q so that ss stays within the flatness row with the input matched} 1930 290 0 0 0.2 0.2 {}
 T {gate short} 260 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=5 nf=1 mult=24
 ad="'W * 0.145'"
