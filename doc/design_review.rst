@@ -160,3 +160,97 @@ from the reading, and DR-16 from a trial of Magic's extraction on a small drawn 
      - The fingers of each device are merged back into one device in the extracted netlist that
        signoff simulates, keeping every wiring capacitor.
      - CI time, sparam at tt on both netlists
+
+After sign-off the design was simulated at single points on the extracted core with the benches
+changed to show what surrounds the IP, and the revision that follows from those points was read by
+one reviewer who had no part in it, working by calculation from the kit's model cards and the
+recorded figures. The points themselves are in the first table, the reviewer's cases in the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Point
+     - Fix
+     - Covered by
+   * - At tt, S11 is -1.44 dB at 2.4 GHz, so most of the available drive is reflected and K's numerator
+       is small.
+     - A 133 ohm res_high_po across T1's primary and a 1.26 kohm gate shunt absorb that drive, with T1
+       and the interstage shunt retuned.
+     - s11_hp, s11_lp
+   * - Chip ground reaches the bench through a few tens of picohenries, and at 300 pH K falls to 0.5
+       because T1's primary and the rf_in pad return to chip ground, which T3's secondary current
+       also uses.
+     - Every bench reaches the IP through benches/package.spice with its own ground inductance. T1's
+       primary returns through the pin rf_in_ret, and the rf_in pad sits over a shield tied to it.
+     - k_hp, k_lp, delta_hp, delta_lp at 0.1 nH, and the _ground rows at 0.3 nH
+   * - 50 pH in series with T3's centre-tap trap raises zcm to 7.05 ohm at ff.
+     - The trap and feed carry 50 pH of route each, and the trap is four 28.5 um MIMs.
+     - zcm_hp, zcm_lp
+   * - With en low the reference diode branch draws about 80 uA, and no disabled current is printed.
+     - See DR-21.
+     - ioff, ioff_corners
+   * - A supply rising in 10 ns with en high and 6 dBm present takes the driver's drain to gate to
+       2.16 V, because the gate short opens on en alone.
+     - The short opens on bias_ready, a comparator on vb_drv in igd_bias, and en falling closes it at
+       once. The peak bench starts with that power-up.
+     - vpeak_1v8, vgd_driver
+   * - Low-power mode is 1.3 to 2.7 points of PAE below high-power mode at 6 dB back-off, so switching
+       modes saves no power.
+     - See DR-19.
+     - signoff/pending (power_detector_loop)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - At ff, 1.65 V, -40 C and 6 dBm, a lossless input match raises the driver's gate swing 1.6 to
+       1.8 times, to a peak near 2 V with its trough below -0.5 V.
+     - blocks vpeak_1v8
+     - The match returns no gain. The reflected drive is absorbed across T1's primary and at the gates,
+       and the peak bench prints the gate swing, which fell from 0.724 to 0.691 V at that point.
+     - s11_hp, s11_lp, vpeak_1v8, and the peak bench's vgate_driver_v
+   * - DR-18
+     - A diode replica's drain sits at its own gate, so a plain replica cascode cannot follow the main
+       drains (0.53 to 0.77 V over supply) or the driver drains (near 1.2 V), and the idle current
+       rises with vdd.
+     - blocks the idle-current budget, squeezes pq_lp
+     - Each replica has a thick-oxide cascode, the mirror feeds the top of each stack, and a resistor
+       divider holds the replica gate 0.2 V below that top. The divider closes a loop, whose phase
+       margin and start-up are rows.
+     - main_supply, driver_supply, bias_loop_main, bias_loop_driver, bias_startup
+   * - DR-19
+     - At tt and 12.1 dBm out, a low-power mode that sheds idle current to save 15 % of supply power
+       loses about 7 dB of gain against 0.84 dB of gain_lp margin.
+     - blocks the low-power budget, so the detector loop would save no power
+     - A low-power mode with a higher load on the main pair is studied first, and the loop is built
+       only on one that saves power. Not built yet.
+     - signoff/pending (power_detector_loop and the loop rows)
+   * - DR-20
+     - At 32 MHz the loop moves the mode 5.6 to 6.6 clock periods after a drive step, against a budget
+       of 4.
+     - blocks the loop row as first written
+     - Budgets counted from the step, with the comparator's latch as the first synchroniser stage.
+       Not built yet.
+     - signoff/pending (loop_function)
+   * - DR-21
+     - With en low and the bench forcing 20 uA into iref, a series switch on the diode lets iref rise
+       past 3 V, while a shunt to vss from a reference fed from vdd puts 20 uA into the supply current.
+     - blocks vpeak_1v8 or the disabled-current bound
+     - The benches feed iref from a source of their own. While disabled, a switch opens M2's drain and
+       iref stays on its diode M1 at 0.72 to 0.80 V, so no node rises. The mirror gate is held a
+       subthreshold gate voltage below vdd by a 1 uA sink, which keeps the start-up within its row
+       (doc/failures.rst records why iref is not shunted to vss as first planned).
+     - ioff, ioff_corners, vpeak_1v8, bias_startup
+   * - DR-22
+     - A square-law detector against a resistor-ladder threshold moves by -1.65 dB from 27 to -40 C
+       through mobility alone.
+     - blocks the threshold budget of the loop
+     - A peak detector with a matched reference device as the starting point. Not built yet.
+     - signoff/pending (loop rows)
