@@ -18,7 +18,8 @@ MODES = {"hp": "high-power mode", "lp": "low-power mode"}
 
 
 def only_folder(parent):
-    folders = [path for path in parent.iterdir() if path.is_dir()]
+    # the rows at 0.3 nH of ground inductance run in folders of their own, which the curves leave out
+    folders = [path for path in parent.iterdir() if path.is_dir() and "lgnd_" not in path.name]
     if len(folders) != 1:
         raise SystemExit(f"expected one run folder in {parent}, found {len(folders)}")
     return folders[0]
@@ -64,7 +65,7 @@ def drive_curves(runs, output):
 
 
 def sparam_curves(runs, output):
-    figure, axes = plt.subplots(1, 2, figsize=(10, 3.2))
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2))
     for corner, colour in CORNERS.items():
         folder = only_folder(runs / f"sparam_{corner}" / "spec" / "sparam")
         for mode, style in (("hp", "-"), ("lp", "--")):
@@ -73,15 +74,21 @@ def sparam_curves(runs, output):
             k, _ = stability(data["s_1_1"], data["s_1_2"], data["s_2_1"], data["s_2_2"])
             label = f"{corner}, {mode.upper()}"
             axes[0].plot(frequency, 20 * np.log10(np.abs(data["s_2_1"])), style, color=colour, linewidth=1, label=label)
-            axes[1].plot(frequency, k, style, color=colour, linewidth=1, label=label)
+            axes[1].plot(frequency, 20 * np.log10(np.abs(data["s_1_1"])), style, color=colour, linewidth=1)
+            axes[1].plot(frequency, 20 * np.log10(np.abs(data["s_2_2"])), style, color=colour, linewidth=0.6)
+            axes[2].plot(frequency, k, style, color=colour, linewidth=1, label=label)
     axes[0].set_ylabel("S21 (dB)", fontsize=8)
     axes[0].set_xlim(1, 4)
     axes[0].set_ylim(-10, 30)
     axes[0].axvspan(2.2, 2.7, color="0.9")
-    axes[1].set_ylabel("Rollett K", fontsize=8)
-    axes[1].set_xscale("log")
-    axes[1].set_yscale("log")
-    axes[1].axhline(1, color="k", linewidth=0.6)
+    axes[1].set_ylabel("S11, thick, and S22, thin (dB)", fontsize=8)
+    axes[1].set_xlim(1, 4)
+    axes[1].set_ylim(-25, 0)
+    axes[1].axvspan(2.4, 2.5, color="0.9")
+    axes[2].set_ylabel("Rollett K", fontsize=8)
+    axes[2].set_xscale("log")
+    axes[2].set_yscale("log")
+    axes[2].axhline(1, color="k", linewidth=0.6)
     for axis in axes:
         axis.set_xlabel("frequency (GHz)", fontsize=8)
         axis.grid(True, linewidth=0.3, which="both")
