@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that the design
-now carries. Figures name the run that showed them. All are schematic simulations at tt, 1.5 V, 27 C
-unless stated.
+Each entry is a failure met while the design was built, with its cause and the fix that the design
+now carries. Figures name the run that showed them. The entries up to the first crossed-corner run
+are schematic simulations at tt, 1.5 V, 27 C unless stated, and the later ones say which netlist
+they ran on.
 
 Bias too slow to follow the enable edge
 ---------------------------------------
