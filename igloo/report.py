@@ -37,6 +37,8 @@ def number(value):
 
 
 def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"from {spec['min']:g} to {spec['max']:g}"
     if "min" in spec:
         return f"at least {spec['min']:g}"
     if "max" in spec:
@@ -44,11 +46,16 @@ def limit_text(spec):
     return "none"
 
 
-def worst_cell(measured, name, better):
+def worst_cell(measured, name, spec):
+    """Figure and place with the least margin to the row's limit, or to the nearer of two limits."""
     if name not in measured:
         return ["not run", ""]
     every = measured[name]
-    pick = worst(dict(enumerate(value for _, value in every)), better)
+    if "min" in spec and "max" in spec:
+        margins = {index: min(value - spec["min"], spec["max"] - value) for index, (_, value) in enumerate(every)}
+        pick = worst(margins, "higher")
+    else:
+        pick = worst(dict(enumerate(value for _, value in every)), "higher" if "min" in spec else "lower")
     return [number(every[pick][1]), every[pick][0]]
 
 
@@ -60,9 +67,8 @@ def table(config, extracted_csv, schematic_csv):
         name = spec["name"]
         if name not in extracted or spec.get("stretch") or "samples" in spec:
             continue
-        better = "higher" if "min" in spec else "lower"
         unit = spec.get("unit", "")
-        cells = [name, f"{limit_text(spec)} {unit}".strip()] + worst_cell(extracted, name, better) + worst_cell(schematic, name, better)
+        cells = [name, f"{limit_text(spec)} {unit}".strip()] + worst_cell(extracted, name, spec) + worst_cell(schematic, name, spec)
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -87,9 +93,8 @@ def datasheet(config, values_csv):
         name = spec["name"]
         unit = spec.get("unit", "")
         if "min" in spec or "max" in spec:
-            better = "higher" if "min" in spec else "lower"
             limit = f"{limit_text(spec)} {unit}"
-            figure, where = worst_cell(measured, name, better)
+            figure, where = worst_cell(measured, name, spec)
             figure = f"{figure} {unit}" if where else figure
         else:
             limit = "none"

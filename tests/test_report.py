@@ -36,6 +36,24 @@ def test_worst_corner_in_both_orders(tmp_path, order):
     assert "| vpeak | at most 1.95 V | 2.500 | ff temp=-40 vdd=1.65 | not run |  |" in text
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_sided_row_picks_the_least_margin_in_both_orders(tmp_path, order):
+    (tmp_path / "limits.toml").write_text("""
+[[spec]]
+name = "change"
+figure = "tracking.change_pct"
+min = -10
+max = 10
+unit = "%"
+""")
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    records = ["change,tt,6.0,%,schematic", "change,ss,-8.5,%,schematic", "change,ff,8.0,%,schematic"][::order]
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in records))
+    (tmp_path / "schematic.csv").write_text("row,where,value,unit,netlist\n")
+    text = report.table(tmp_path / "config.toml", tmp_path / "values.csv", tmp_path / "schematic.csv")
+    assert "| change | from -10 to 10 % | -8.500 | ss | not run |  |" in text
+
+
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(MeasureError):
         report.table(*write(tmp_path, ["pout,tt,16.x,dBm,schematic"]))
