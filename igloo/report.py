@@ -46,16 +46,22 @@ def limit_text(spec):
     return "none"
 
 
+def margin(spec, value):
+    """Distance of value inside the nearer of the row's limits, negative outside."""
+    inside = []
+    if "min" in spec:
+        inside.append(value - spec["min"])
+    if "max" in spec:
+        inside.append(spec["max"] - value)
+    return min(inside)
+
+
 def worst_cell(measured, name, spec):
     """Figure and place with the least margin to the row's limit, or to the nearer of two limits."""
     if name not in measured:
         return ["not run", ""]
     every = measured[name]
-    if "min" in spec and "max" in spec:
-        margins = {index: min(value - spec["min"], spec["max"] - value) for index, (_, value) in enumerate(every)}
-        pick = worst(margins, "higher")
-    else:
-        pick = worst(dict(enumerate(value for _, value in every)), "higher" if "min" in spec else "lower")
+    pick = worst({index: margin(spec, value) for index, (_, value) in enumerate(every)}, "higher")
     return [number(every[pick][1]), every[pick][0]]
 
 
