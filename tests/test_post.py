@@ -117,13 +117,11 @@ end
 
 
 def test_loop_figures_of_known_loops(ngspice, capsys):
-    folder = ngspice(LOOP_DECK)
-    assert post.main(["bias_loop", "--folder", str(folder)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = figures(capsys, ngspice(LOOP_DECK), "bias_loop")
     for name, gm in (("main", 1e-3), ("drv", 4e-3)):
         expected, at = two_pole_margin(gm * 1e4, 1 / (2 * np.pi * 1e-8), 1 / (2 * np.pi * 1e-9))
-        assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected, abs=0.5)
-        assert float(printed[f"fc_{name}_mhz"]) == pytest.approx(at / 1e6, rel=0.02)
+        assert printed[f"pm_{name}_deg"] == pytest.approx(expected, abs=0.5)
+        assert printed[f"fc_{name}_mhz"] == pytest.approx(at / 1e6, rel=0.02)
 
 
 def figures(capsys, folder, bench):
@@ -177,10 +175,10 @@ def write_bench(folder, band):
 def test_match_takes_the_worst_reflection_inside_the_band(tmp_path, capsys):
     write_bench(tmp_path, np.linspace(2.2e9, 2.7e9, 51))
     found = figures(capsys, tmp_path, "sparam")
-    assert float(found["s11_hp_db"]) == pytest.approx(20 * np.log10(0.3), abs=1e-4)
-    assert float(found["s11_lp_db"]) == pytest.approx(20 * np.log10(0.3), abs=1e-4)
-    assert float(found["flat_hp_db"]) == pytest.approx(20 * np.log10(2), abs=1e-4)
-    assert float(found["gain_hp_db"]) == pytest.approx(20 * np.log10(5), abs=1e-4)
+    assert found["s11_hp_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+    assert found["s11_lp_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+    assert found["flat_hp_db"] == pytest.approx(20 * np.log10(2), abs=1e-4)
+    assert found["gain_hp_db"] == pytest.approx(20 * np.log10(5), abs=1e-4)
 
 
 def test_match_band_with_too_few_points_fails(tmp_path):

@@ -18,8 +18,8 @@ unit = "V"
 """
 
 
-def write(tmp_path, records, schematic=()):
-    (tmp_path / "limits.toml").write_text(LIMITS)
+def write(tmp_path, records, schematic=(), limits=LIMITS):
+    (tmp_path / "limits.toml").write_text(limits)
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in records))
     (tmp_path / "schematic.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in schematic))
@@ -38,19 +38,16 @@ def test_worst_corner_in_both_orders(tmp_path, order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_two_sided_row_picks_the_least_margin_in_both_orders(tmp_path, order):
-    (tmp_path / "limits.toml").write_text("""
+    limits = """
 [[spec]]
 name = "change"
 figure = "tracking.change_pct"
 min = -10
 max = 10
 unit = "%"
-""")
-    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+"""
     records = ["change,tt,6.0,%,schematic", "change,ss,-8.5,%,schematic", "change,ff,8.0,%,schematic"][::order]
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in records))
-    (tmp_path / "schematic.csv").write_text("row,where,value,unit,netlist\n")
-    text = report.table(tmp_path / "config.toml", tmp_path / "values.csv", tmp_path / "schematic.csv")
+    text = report.table(*write(tmp_path, records, limits=limits))
     assert "| change | from -10 to 10 % | -8.500 | ss | not run |  |" in text
 
 
