@@ -13,10 +13,11 @@ all: quick
 
 netlists: $(NETLISTS) build/sch/igloo_drive_sch.spice
 
-# xschem can exit 0 without writing a netlist where HOME has no .xschem, so the folder is made and the output checked
+# xschem writes into HOME and can exit 0 without a netlist where HOME has no .xschem, so it gets a home
+# of its own under build/ and the output is checked
 build/xschem/%.spice: xschem/%.sch
-	@mkdir -p $(HOME)/.xschem build/xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@mkdir -p build/xschem_home/.xschem build/xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # schematic copies under other names, so that no layout replaces them, with the drawn core's wire loads
