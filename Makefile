@@ -3,11 +3,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CELLS := igd_driver igd_core igd_bias igd_enable
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_loop disabled
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all quick netlists layout extract figures curves tt schematic test pytest signoff loadpull crossed clean
+.PHONY: all quick netlists layout extract figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
 
 all: quick
 
@@ -81,10 +82,21 @@ crossed: netlists extract
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration is run even after one fails, each into its own log, which is printed whole
 signoff: netlists extract
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 || status=1; \
+	  cat build/logs/signoff_$$name.log; \
+	done; exit $$status
+
+# the last line of each configuration's run, after the pending list
+verdicts:
+	@echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending || true
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  printf '%s: %s\n' $$config "$$(tail -n 1 build/logs/signoff_$$name.log 2>/dev/null || echo 'no log, not run')"; \
 	done
 
 test: pytest signoff
