@@ -120,16 +120,39 @@ def datasheet(config, values_csv):
     return "\n".join(lines)
 
 
+def netlists(config):
+    """Drawn and schematic cells of a configuration, from its library and cell entries."""
+    data = tomllib.loads(Path(config).read_text())
+    cells = data.get("library", {}).get("cells", [])
+    drawn = {entry["name"] for entry in data.get("cell", []) if entry.get("layout")}
+    if data.get("library", {}).get("layout"):
+        drawn = set(cells)
+    return [cell for cell in cells if cell in drawn], [cell for cell in cells if cell not in drawn]
+
+
+def verdict(spec, value):
+    if "min" not in spec and "max" not in spec:
+        return "no limit"
+    met = "met" if margin(spec, value) >= 0 else "missed"
+    return f"{met}, stretch" if spec.get("stretch") else met
+
+
 def brief(config, values_csv):
-    """Row, limit and figure of a run at one point, as plain columns."""
+    """Row, limit, figure and verdict of a run, under a line naming what every place shares and the cells' netlists."""
     measured = values(values_csv)
-    lines = [f"{'row':<16}{'limit':<18}{'figure':>10}"]
+    places = [place.split() for found in measured.values() for place, _ in found]
+    shared = [word for word in (places[0] if places else []) if all(word in place for place in places)]
+    drawn, schematic = netlists(config)
+    heading = [f"at {' '.join(shared) or 'several points'}: "
+               f"extracted {', '.join(drawn) or 'none'}; from the schematic {', '.join(schematic) or 'none'}"]
+    lines = heading + [f"{'row':<16}{'limit':<18}{'figure':>10}       {'verdict'}"]
     for spec in rows(config):
         name = spec["name"]
-        if name not in measured:
-            continue
-        for _, value in measured[name]:
-            lines.append(f"{name:<16}{limit_text(spec):<18}{number(value):>10} {spec.get('unit', '')}")
+        for place, value in measured.get(name, []):
+            figure = f"{number(value):>10} {spec.get('unit', ''):<5}"
+            extra = " ".join(word for word in place.split() if word not in shared)
+            lines.append(f"{name:<16}{limit_text(spec):<18}{figure} {verdict(spec, value)}"
+                         + (f", at {extra}" if extra else ""))
     return "\n".join(lines)
 
 

@@ -63,8 +63,29 @@ def test_missing_values_file_fails(tmp_path):
 def test_brief_puts_each_figure_beside_its_limit(tmp_path):
     config, values, _ = write(tmp_path, ["vpeak,tt temp=27.0 vdd=1.5,1.7,V,schematic", "pout,tt temp=27.0 vdd=1.5,18.1,dBm,schematic"])
     lines = report.brief(config, values).splitlines()
-    assert lines[1].split() == ["pout", "at", "least", "14", "18.100", "dBm"]
-    assert lines[2].split() == ["vpeak", "at", "most", "1.95", "1.700", "V"]
+    assert lines[2].split() == ["pout", "at", "least", "14", "18.100", "dBm", "met"]
+    assert lines[3].split() == ["vpeak", "at", "most", "1.95", "1.700", "V", "met"]
+
+
+@pytest.mark.parametrize("pout, vpeak", [(13.9, 1.7), (14.1, 1.96)])
+def test_brief_marks_a_missed_row_on_either_side(tmp_path, pout, vpeak):
+    config, values, _ = write(tmp_path, [f"pout,tt,{pout},dBm,schematic", f"vpeak,tt,{vpeak},V,schematic"])
+    verdicts = [line.split()[-1] for line in report.brief(config, values).splitlines()[2:]]
+    assert verdicts == (["missed", "met"] if pout < 14 else ["met", "missed"])
+
+
+def test_brief_names_the_point_and_the_drawn_cells(tmp_path):
+    config, values, _ = write(tmp_path, ["pout,tt temp=27 vdd=1.5,18.1,dBm,schematic"])
+    config.write_text(config.read_text() + '[library]\ncells = ["core", "bias"]\n[[cell]]\nname = "core"\nlayout = "core.gds"\n')
+    heading = report.brief(config, values).splitlines()[0]
+    assert heading == "at tt temp=27 vdd=1.5: extracted core; from the schematic bias"
+
+
+def test_brief_names_a_place_that_only_some_rows_have(tmp_path):
+    config, values, _ = write(tmp_path, ["pout,tt vdd=1.5,18.1,dBm,schematic", "vpeak,tt lgnd=0.3n vdd=1.5,1.7,V,schematic"])
+    lines = report.brief(config, values).splitlines()
+    assert lines[0].startswith("at tt vdd=1.5: ")
+    assert lines[2].endswith("met") and lines[3].endswith("met, at lgnd=0.3n")
 
 
 @pytest.mark.parametrize("order", [1, -1])
