@@ -7,7 +7,6 @@ vsup vsupply 0 {vdd}
 .include benches/package.spice
 xdut rf_in 0 rf_out en mode iref vdd vss igloo_drive
 .include benches/source.spice
-bemf emf 0 v = sqrt(0.4*pwr(10, {drive_dbm}/10)) * min(time/20n, 1) * sin(6.283185307*2.4e9*time)
 ven en 0 pwl(0 0 1n 0 1.1n {vdd})
 vmode mode 0 pwl(0 0 1n 0 1.1n {vdd})
 

@@ -7,7 +7,6 @@ vsup vsupply 0 pwl(0 0 20n 0 30n {vdd})
 .include benches/package.spice
 xdut rf_in 0 rf_out en mode iref vdd vss igloo_drive
 .include benches/source.spice
-bemf emf 0 v = sqrt(0.4*pwr(10, {drive_dbm}/10)) * min(time/20n, 1) * sin(6.283185307*2.4e9*time)
 
 * en rises with the supply, with the drive already present
 ven en 0 pwl(0 0 20n 0 30n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd} 330n {vdd} 330.1n 0)
