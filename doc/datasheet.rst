@@ -448,8 +448,7 @@ largest line of rf_out, or of a common-mode sum of any stage, that is no harmoni
 they would show an oscillation. zcm is the common-mode impedance of a cascode drain at 4.8 GHz,
 which the centre-tap trap holds low. main_supply and driver_supply are each pair's idle change from
 1.35 to 1.65 V, bias_loop_main and bias_loop_driver the phase margins of the two replica loops, and
-bias_startup the settling of both replica gates from the enable edge. The logic and loop rows belong
-to the detector loop, which is later work.
+bias_startup the settling of both replica gates from the enable edge.
 
 At the typical point (tt, 1.5 V, 27 C) the same run gives a quiescent power of 28.97 mW in
 low-power mode (19.31 mA, of which the main pair draws 12.89 mA and the driver 5.53 mA), and the
@@ -833,7 +832,9 @@ which CI prints.
   the output MIM are tuned on the extracted core (README, results table).
 - The model gives imd3_hp = -23.07 dBc at ss against the stretch row's -25 dBc. More main-pair
   current meets it but takes binding quiescent margin, so the bias is kept (doc/failures.rst).
-- Low-power mode saves no supply power at back-off, and the closed loop from an on-chip power
-  detector to the mode pin is later work.
+- Low-power mode saves no supply power at back-off. Runs on the extracted core found that no
+  low-power lever saves more than a few percent against high power at the same output while the
+  specification's transformer, gain and flatness rows hold, so the closed loop from an on-chip power
+  detector to the mode pin is not built and stays on the pending list as later work.
 - T1, T2, T3 and the pads are lumped models, the shield under the rf_in pad is an estimate, and the
   drawn core's extraction is capacitance only.

@@ -230,15 +230,17 @@ recorded figures. The points themselves are in the first table, the reviewer's c
        loses about 7 dB of gain against 0.84 dB of gain_lp margin.
      - blocks the low-power budget, so the detector loop would save no power
      - A low-power mode with a higher load on the main pair is studied first, and the loop is built
-       only on one that saves power. Not built yet.
-     - signoff/pending (power_detector_loop and the loop rows)
+       only on one that saves power. Runs on the extracted core with every low-power lever found at
+       most a few percent of saving within the specification's rows, so the loop is not built and its
+       rows left the locked limits.
+     - signoff/pending (power_detector_loop)
    * - DR-20
      - At 32 MHz the loop moves the mode 5.6 to 6.6 clock periods after a drive step, against a budget
        of 4.
      - blocks the loop row as first written
      - Budgets counted from the step, with the comparator's latch as the first synchroniser stage.
-       Not built yet.
-     - signoff/pending (loop_function)
+       Not built, because the loop is not built (DR-19).
+     - signoff/pending (power_detector_loop)
    * - DR-21
      - With en low and the bench forcing 20 uA into iref, a series switch on the diode lets iref rise
        past 3 V, while a shunt to vss from a reference fed from vdd puts 20 uA into the supply current.
@@ -252,5 +254,6 @@ recorded figures. The points themselves are in the first table, the reviewer's c
      - A square-law detector against a resistor-ladder threshold moves by -1.65 dB from 27 to -40 C
        through mobility alone.
      - blocks the threshold budget of the loop
-     - A peak detector with a matched reference device as the starting point. Not built yet.
-     - signoff/pending (loop rows)
+     - A peak detector with a matched reference device as the starting point. Not built, because the
+       loop is not built (DR-19).
+     - signoff/pending (power_detector_loop)
