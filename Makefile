@@ -1,6 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := igd_driver igd_core igd_bias igd_enable
+DRAWN := igd_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -28,22 +29,23 @@ build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice spice/igd_c
 	  | awk -v wires=spice/igd_core_wires.spice '/^\.subckt igd_core_sch /{core=1} /^\.ends/ && core {while ((getline line < wires) > 0) print line; core=0} {print}' > $@
 	@test $$(grep -c '^cwire_' $@) -eq $$(grep -c '^cwire_' spice/igd_core_wires.spice) || { echo "wire loads not placed in igd_core_sch"; exit 1; }
 
-layout: build/gds/igd_core.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-extract: build/extracted/igd_core.spice
+extract: $(DRAWN:%=build/extracted/%.spice)
 
 # Magic can exit 0 after a failed script, so each output is checked
-build/gds/igd_core.gds: layout/igd_core.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build && rm -f $@
-	$(MAGIC) layout/igd_core.tcl < /dev/null > build/igd_core_layout.log 2>&1 || { cat build/igd_core_layout.log; exit 1; }
-	@test -s $@ || { cat build/igd_core_layout.log; echo "no $@"; exit 1; }
+	$(MAGIC) layout/$*.tcl < /dev/null > build/$*_layout.log 2>&1 || { cat build/$*_layout.log; exit 1; }
+	@test -s $@ || { cat build/$*_layout.log; echo "no $@"; exit 1; }
 
-build/extracted/igd_core.spice: build/gds/igd_core.gds layout/extract.tcl layout/merge_fingers.py
-	@rm -f build/extracted/igd_core_fingers.spice $@
-	$(MAGIC) layout/extract.tcl < /dev/null > build/igd_core_extract.log 2>&1 || { cat build/igd_core_extract.log; exit 1; }
-	@grep -qi '^\.subckt igd_core gp gn ct_main outp outn vb_main vb_aux ib_main vdd vss$$' build/extracted/igd_core_fingers.spice \
-	  || { cat build/igd_core_extract.log; echo "no igd_core subcircuit with its ports in order"; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/extracted/igd_core_fingers.spice $@
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice layout/extract.tcl layout/merge_fingers.py
+	@rm -f build/extracted/$*_fingers.spice $@
+	CELL=$* $(MAGIC) layout/extract.tcl < /dev/null > build/$*_extract.log 2>&1 || { cat build/$*_extract.log; exit 1; }
+	@ports=$$(grep -i -m 1 '^\.subckt $* ' build/xschem/$*.spice); \
+	  grep -qix "$$ports" build/extracted/$*_fingers.spice \
+	  || { cat build/$*_extract.log; echo "no $* subcircuit with the schematic's ports in order"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*_fingers.spice $@
 
 # the committed plot of the layout is made here, with KLayout's Python
 figures: build/gds/igd_core.gds layout/plot.py

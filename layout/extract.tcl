@@ -1,18 +1,34 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+set cell $env(CELL)
 crashbackups stop
 drc off
-gds read $root/build/gds/igd_core.gds
+gds read $root/build/gds/$cell.gds
+
+# ports in the schematic's order
+set handle [open $root/build/xschem/$cell.spice]
+set ports {}
+while {[gets $handle line] >= 0} {
+    if {[string match -nocase ".subckt $cell *" $line]} {
+        set ports [lrange $line 2 end]
+        break
+    }
+}
+close $handle
+if {$ports eq ""} {
+    puts "no subcircuit $cell in the schematic netlist"
+    quit -noprompt
+}
 
 # extract flat, so that every finger lands in one cell with its wiring
-load igd_core
-flatten igd_core_flat
-load igd_core_flat
-cellname delete igd_core
-cellname rename igd_core_flat igd_core
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
 select top cell
 
 set index 1
-foreach name {gp gn ct_main outp outn vb_main vb_aux ib_main vdd vss} {
+foreach name $ports {
     findlabel $name
     port make $index
     incr index
@@ -30,5 +46,5 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice scale off
 ext2spice merge none
-ext2spice -o igd_core_fingers.spice
+ext2spice -o ${cell}_fingers.spice
 quit -noprompt

@@ -1,0 +1,195 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc begin_cell {name} {
+    load $name
+    units internal
+    snap internal
+    drc off
+}
+
+proc write_cell {name} {
+    global root
+    select top cell
+    file mkdir $root/build/gds
+    gds write $root/build/gds/$name.gds
+    quit -noprompt
+}
+
+proc um {value} {
+    return [expr {int(round($value * 200))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc label_at {name layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    label $name c $layer
+}
+
+# a via stack centred on a rectangle, grown to the least size that its top via needs
+proc stack {xa ya xb yb from to} {
+    set size [expr {$to eq "metal5" ? 1.6 : 0.5}]
+    set cx [expr {($xa + $xb) / 2.0}]
+    set cy [expr {($ya + $yb) / 2.0}]
+    set hw [expr {max(abs($xb - $xa), $size) / 2.0}]
+    set hh [expr {max(abs($yb - $ya), $size) / 2.0}]
+    set inset {via1 0.03 via2 0.04 via3 0.06 via4 0.13}
+    set layers {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+    foreach layer [lrange $layers [lsearch $layers $from] [lsearch $layers $to]] {
+        set d [expr {[dict exists $inset $layer] ? [dict get $inset $layer] : 0}]
+        rect $layer [expr {$cx - $hw + $d}] [expr {$cy - $hh + $d}] [expr {$cx + $hw - $d}] [expr {$cy + $hh - $d}]
+    }
+}
+
+# placement: the kit's cells are symmetric about their origin
+proc place {name cell x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[um $x] - ($x2 - $x1) / 2}] [expr {[um $y] - ($y2 - $y1) / 2}]
+    select clear
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] fx1 fy1 fx2 fy2
+    return [list [expr {$fx2 / 200.0}] [expr {$fy2 / 200.0}]]
+}
+
+proc half_size {cell args} {
+    set half [place scratch $cell -500 -500 {*}$args]
+    select cell scratch
+    delete
+    return $half
+}
+
+proc ring_half {cell w l fingers args} {
+    return [half_size $cell w $w l $l nf $fingers {*}$args]
+}
+
+proc drawn_height {cell args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell scratch {*}$args
+    select cell scratch
+    lassign [box values] x1 y1 x2 y2
+    delete
+    return [expr {($y2 - $y1) / 200.0}]
+}
+
+# a multi-finger unit with its own fingers wired
+# Even stripes counted from the outer end are sources and odd ones drains, so that the p side is
+# the mirror image of the n side. Drains get the upper met3 strap and sources the lower one, and
+# each stripe's met2 runs under its own strap only, so that neighbouring stripes never face on met2.
+# Sources tied to the guard ring also give the substrate its ground.
+proc transistor {name kind fingers x y drain source {tie 0}} {
+    global device pitch straps
+    lassign $device($kind) cell w l
+    set ring_metal [expr {$tie ? 100 : 0}]
+    set ring [place $name $cell $x $y w $w l $l nf $fingers viagb $ring_metal viagt $ring_metal]
+    lassign $ring hx hy
+    set p $pitch($kind)
+    set h [expr {$w / 2.0}]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set last [expr {$x + $fingers * $p / 2.0}]
+    rect metal3 [expr {$first - 0.2}] [expr {$y + 0.2}] [expr {$last + 0.2}] [expr {$y + $h}]
+    rect metal3 [expr {$first - 0.2}] [expr {$y - $h}] [expr {$last + 0.2}] [expr {$y - 0.2}]
+    lappend straps [list $drain [expr {$first - 0.2}] [expr {$y + 0.2}] [expr {$last + 0.2}] [expr {$y + $h}]]
+    lappend straps [list $source [expr {$first - 0.2}] [expr {$y - $h}] [expr {$last + 0.2}] [expr {$y - 0.2}]]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$first + $i * $p}]
+        set outer [expr {$x > 0 ? $fingers - $i : $i}]
+        if {$outer % 2 == 0} {
+            rect metal2 [expr {$xs - 0.13}] [expr {$y - $h}] [expr {$xs + 0.13}] [expr {$y - 0.2}]
+            rect via1 [expr {$xs - 0.13}] [expr {$y - $h + 0.15}] [expr {$xs + 0.13}] [expr {$y - 0.25}]
+            rect via2 [expr {$xs - 0.14}] [expr {$y - $h + 0.1}] [expr {$xs + 0.14}] [expr {$y - 0.3}]
+            if {$tie} {
+                rect metal2 [expr {$xs - 0.13}] [expr {$y - $hy}] [expr {$xs + 0.13}] [expr {$y - $h + 0.1}]
+                rect metal1 [expr {$xs - 0.13}] [expr {$y - $hy - 0.16}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.16}]
+                rect metal2 [expr {$xs - 0.13}] [expr {$y - $hy - 0.16}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.16}]
+                rect via1 [expr {$xs - 0.13}] [expr {$y - $hy - 0.13}] [expr {$xs + 0.13}] [expr {$y - $hy + 0.13}]
+            }
+        } else {
+            rect metal2 [expr {$xs - 0.13}] [expr {$y + 0.2}] [expr {$xs + 0.13}] [expr {$y + $h}]
+            rect via1 [expr {$xs - 0.13}] [expr {$y + 0.25}] [expr {$xs + 0.13}] [expr {$y + $h - 0.15}]
+            rect via2 [expr {$xs - 0.14}] [expr {$y + 0.3}] [expr {$xs + 0.14}] [expr {$y + $h - 0.1}]
+        }
+    }
+
+    # gate bars above and below, joined by risers beyond the guard ring
+    set reach [expr {$hx + 0.9}]
+    foreach sign {1 -1} {
+        set bar1 [expr {$y + $sign * ($h + 0.16)}]
+        set bar2 [expr {$y + $sign * ($h + 0.39)}]
+        rect metal1 [expr {$x - $reach - 0.05}] $bar1 [expr {$x + $reach + 0.05}] $bar2
+        foreach end {1 -1} {
+            set outer [expr {$x + $end * $reach}]
+            set inner [expr {$x + $end * ($reach - 0.4)}]
+            rect via1 $inner [expr {$y + $sign * ($h + 0.145)}] $outer [expr {$y + $sign * ($h + 0.405)}]
+            rect metal2 $inner [expr {$y - $h - 0.45}] $outer [expr {$y + $h + 0.45}]
+        }
+    }
+    return [list $hx $hy [expr {$x - $reach}] [expr {$x + $reach}] $first $last]
+}
+
+# a riser, given by its left edge, carried to a met3 line
+proc riser_to {x1 y_from y_line} {
+    set x2 [expr {$x1 + 0.4}]
+    rect metal2 $x1 $y_from $x2 $y_line
+    rect via2 [expr {$x1 - 0.02}] [expr {$y_line - 0.3}] [expr {$x2 + 0.02}] [expr {$y_line + 0.3}]
+}
+
+# met4 columns over a block, alternately on two nets, each through via3 to its own straps
+proc columns {x1 x2 y1 y2 up_net up_end down_net down_end} {
+    global straps
+    set width 2.4
+    set gap 0.8
+    set count [expr {int(($x2 - $x1 + $gap) / ($width + $gap))}]
+    set start [expr {($x1 + $x2) / 2.0 - ($count * ($width + $gap) - $gap) / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set a [expr {$start + $k * ($width + $gap)}]
+        set b [expr {$a + $width}]
+        if {$k % 2 == 0} {
+            set net $up_net
+            rect metal4 $a $y1 $b $up_end
+        } else {
+            set net $down_net
+            rect metal4 $a $down_end $b $y2
+        }
+        foreach strap $straps {
+            lassign $strap strap_net sx1 sy1 sx2 sy2
+            if {$strap_net ne $net} continue
+            set vx1 [expr {max($a, $sx1) + 0.05}]
+            set vx2 [expr {min($b, $sx2) - 0.05}]
+            if {$vx2 - $vx1 < 0.32 || $sy1 < $y1 - 0.01 || $sy2 > $y2 + 0.01} continue
+            rect via3 $vx1 [expr {$sy1 + 0.05}] $vx2 [expr {$sy2 - 0.05}]
+        }
+    }
+}
+
+proc resistor_terminals {x y w l} {
+    set top [list [expr {$x - $w / 2.0 + 0.1}] [expr {$y + $l / 2.0 + 0.15}] \
+        [expr {$x + $w / 2.0 - 0.1}] [expr {$y + $l / 2.0 + 1.95}]]
+    set bottom [list [expr {$x - $w / 2.0 + 0.1}] [expr {$y - $l / 2.0 - 1.95}] \
+        [expr {$x + $w / 2.0 - 0.1}] [expr {$y - $l / 2.0 - 0.15}]]
+    return [list $top $bottom]
+}
+
+# The kit's generator will not draw res_generic_po under 1.65 um, a limit that no design rule
+# sets, so a shorter one is given its own lmin.
+proc place_resistor {name kind x y {parts 1}} {
+    global resistor
+    lassign $resistor($kind) cell w l
+    set w [expr {$w / $parts}]
+    lassign [place $name $cell $x $y w $w l $l lmin [expr {min($l, 0.5)}]] hx hy
+    return [concat [list $hx $hy] [resistor_terminals $x $y $w $l]]
+}
+
+proc pad {box size} {
+    lassign $box x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set half [expr {$size / 2.0}]
+    return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+}
