@@ -9,7 +9,7 @@ BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_lo
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all quick netlists layout extract figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
+.PHONY: all quick netlists layout extract lef figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
 
 all: quick
 
@@ -33,6 +33,8 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 extract: $(DRAWN:%=build/extracted/%.spice)
 
+lef: $(DRAWN:%=build/lef/%.lef)
+
 # Magic can exit 0 after a failed script, so each output is checked
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build && rm -f $@
@@ -46,6 +48,11 @@ build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice layout/extract.tcl
 	  grep -qix "$$ports" build/extracted/$*_fingers.spice \
 	  || { cat build/$*_extract.log; echo "no $* subcircuit with the schematic's ports in order"; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*_fingers.spice $@
+
+build/lef/%.lef: build/gds/%.gds build/xschem/%.spice layout/lef.tcl
+	@rm -f $@
+	CELL=$* $(MAGIC) layout/lef.tcl < /dev/null > build/$*_lef.log 2>&1 || { cat build/$*_lef.log; exit 1; }
+	@grep -q '^MACRO $*$$' $@ || { cat build/$*_lef.log; echo "no macro $* in $@"; exit 1; }
 
 # the committed plot of the layout is made here, with KLayout's Python
 figures: build/gds/igd_core.gds layout/plot.py
@@ -85,7 +92,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run even after one fails, each into its own log, which is printed whole
-signoff: netlists extract
+signoff: netlists extract lef
 	@mkdir -p build/logs; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
