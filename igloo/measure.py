@@ -4,6 +4,9 @@ import numpy as np
 
 F0 = 2.4e9
 LOAD_OHM = 50.0
+WINDOW_CYCLES = 20
+RAMP_END = 20e-9
+RAMP_GAP = 30e-9
 
 
 class MeasureError(ValueError):
@@ -86,3 +89,39 @@ def worst(values, better):
         raise MeasureError(f"better must be 'higher' or 'lower', not {better!r}")
     pick = min if better == "higher" else max
     return pick(values, key=lambda key: values[key])
+
+
+def voltage(data, node):
+    for name in (f"v({node})", node):
+        if name in data:
+            return data[name]
+    raise MeasureError(f"the raw file has no voltage of {node}")
+
+
+def current(data, source):
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in data:
+            return data[name]
+    raise MeasureError(f"the raw file has no current of {source}")
+
+
+def last_window(data):
+    return data["time"][-1] - WINDOW_CYCLES / F0
+
+
+def drive_figures(data, start):
+    time = data["time"]
+    if start < RAMP_END + RAMP_GAP:
+        raise MeasureError(f"the window opens at {start:g} s, less than 30 ns after the drive ramp")
+    output = fundamental(time, voltage(data, "rf_out"), start, WINDOW_CYCLES)
+    source = fundamental(time, voltage(data, "emf"), start, WINDOW_CYCLES)
+    stop = start + WINDOW_CYCLES / F0
+    supply_w = -window_mean(time, current(data, "vsup") * voltage(data, "vsupply"), start, stop)
+    pae = pae_pct(output_w=power_w(output), input_w=available_w(source), supply_w=supply_w)
+    return dbm(output), pae, supply_w
+
+
+def stability(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, abs(delta)

@@ -8,9 +8,6 @@ import numpy as np
 from igloo import measure, netlist
 from igloo.raw import RawError, vectors
 
-WINDOW_CYCLES = 20
-RAMP_END = 20e-9
-RAMP_GAP = 30e-9
 SETTLE_CYCLES = 10
 SETTLE_GAP = 100e-9
 DISABLED_WINDOW = 100e-9
@@ -34,53 +31,21 @@ REPLICA_GATES = {"main": "xdut.vb_main", "driver": "xdut.vb_drv"}
 LOOPS = {"main": ("ib_main", "vloop_main"), "drv": ("ib_drv", "vloop_drv")}
 
 
-def voltage(data, node):
-    for name in (f"v({node})", node):
-        if name in data:
-            return data[name]
-    raise measure.MeasureError(f"the raw file has no voltage of {node}")
-
-
-def current(data, source):
-    for name in (f"i({source})", f"{source}#branch"):
-        if name in data:
-            return data[name]
-    raise measure.MeasureError(f"the raw file has no current of {source}")
-
-
 def emit(name, value):
     if not np.isfinite(value):
         raise measure.MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
 
 
-def last_window(data):
-    return data["time"][-1] - WINDOW_CYCLES / measure.F0
-
-
-def drive_figures(data, start):
-    time = data["time"]
-    if start < RAMP_END + RAMP_GAP:
-        raise measure.MeasureError(f"the window opens at {start:g} s, less than 30 ns after the drive ramp")
-    output = measure.fundamental(time, voltage(data, "rf_out"), start, WINDOW_CYCLES)
-    source = measure.fundamental(time, voltage(data, "emf"), start, WINDOW_CYCLES)
-    stop = start + WINDOW_CYCLES / measure.F0
-    supply_w = -measure.window_mean(time, current(data, "vsup") * voltage(data, "vsupply"), start, stop)
-    pae = measure.pae_pct(output_w=measure.power_w(output),
-                          input_w=measure.available_w(source),
-                          supply_w=supply_w)
-    return measure.dbm(output), pae, supply_w
-
-
 def spurs(data, start):
     time = data["time"]
-    lines = measure.spectrum(time, voltage(data, "rf_out"), start, WINDOW_CYCLES)
+    lines = measure.spectrum(time, measure.voltage(data, "rf_out"), start, measure.WINDOW_CYCLES)
     worst_cm = FLOOR_V
     for first, second in COMMON_MODE.values():
-        common = voltage(data, first) + voltage(data, second)
-        cm_lines = measure.spectrum(time, common, start, WINDOW_CYCLES)
-        worst_cm = max(worst_cm, measure.largest_spur(cm_lines, WINDOW_CYCLES))
-    return measure.spur_db(lines, WINDOW_CYCLES), measure.dbv(worst_cm)
+        common = measure.voltage(data, first) + measure.voltage(data, second)
+        cm_lines = measure.spectrum(time, common, start, measure.WINDOW_CYCLES)
+        worst_cm = max(worst_cm, measure.largest_spur(cm_lines, measure.WINDOW_CYCLES))
+    return measure.spur_db(lines, measure.WINDOW_CYCLES), measure.dbv(worst_cm)
 
 
 def stack_knee(data, start):
@@ -88,20 +53,20 @@ def stack_knee(data, start):
     late = data["time"] >= start
     best = None
     for side in ("p", "n"):
-        drain = current(data, f"v.xdut.vsense_{side}")[late]
+        drain = measure.current(data, f"v.xdut.vsense_{side}")[late]
         index = int(np.argmax(drain))
         if best is None or drain[index] > best[0]:
-            source = voltage(data, f"xdut.xcore.source_{side}")[late][index]
-            output = voltage(data, f"xdut.out{side}")[late][index]
-            gate = voltage(data, CASCODE_GATE)[late][index]
+            source = measure.voltage(data, f"xdut.xcore.source_{side}")[late][index]
+            output = measure.voltage(data, f"xdut.out{side}")[late][index]
+            gate = measure.voltage(data, CASCODE_GATE)[late][index]
             best = (drain[index], source, output - source, gate - source)
     return best
 
 
 def drive(folder):
     data = vectors(folder / "drive.raw")
-    start = last_window(data)
-    output_dbm, pae, supply_w = drive_figures(data, start)
+    start = measure.last_window(data)
+    output_dbm, pae, supply_w = measure.drive_figures(data, start)
     spur_dbc, spur_cm_dbv = spurs(data, start)
     peak_a, main_v, cascode_v, cascode_gate_v = stack_knee(data, start)
     emit("pout_dbm", output_dbm)
@@ -120,21 +85,15 @@ def function(folder):
     time = data["time"]
     late = time[-1] - SETTLE_CYCLES / measure.F0
     early = late - SETTLE_GAP
-    start = last_window(data)
-    output_dbm, _, _ = drive_figures(data, start)
-    late_dbm = measure.dbm(measure.fundamental(time, voltage(data, "rf_out"), late, SETTLE_CYCLES))
-    early_dbm = measure.dbm(measure.fundamental(time, voltage(data, "rf_out"), early, SETTLE_CYCLES))
+    start = measure.last_window(data)
+    output_dbm, _, _ = measure.drive_figures(data, start)
+    late_dbm = measure.dbm(measure.fundamental(time, measure.voltage(data, "rf_out"), late, SETTLE_CYCLES))
+    early_dbm = measure.dbm(measure.fundamental(time, measure.voltage(data, "rf_out"), early, SETTLE_CYCLES))
     spur_dbc, spur_cm_dbv = spurs(data, start)
     emit("pout_dbm", output_dbm)
     emit("settle_db", abs(late_dbm - early_dbm))
     emit("spur_dbc", spur_dbc)
     emit("spur_cm_dbv", spur_cm_dbv)
-
-
-def stability(s11, s12, s21, s22):
-    delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    return k, abs(delta)
 
 
 def sparameter(data, name):
@@ -154,7 +113,7 @@ def in_band(frequency, band):
 def sparam(folder):
     for mode in ("hp", "lp"):
         data = vectors(folder / f"sparam_{mode}.raw")
-        k, delta = stability(*(sparameter(data, name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
+        k, delta = measure.stability(*(sparameter(data, name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
         fine = vectors(folder / f"sparam_band_{mode}.raw")
         frequency = sparameter(fine, "frequency").real
         gain = 20 * np.log10(np.abs(sparameter(fine, "s_2_1")))
@@ -169,7 +128,7 @@ def sparam(folder):
 
 
 def terminal_wave(data, net):
-    return np.zeros_like(data["time"]) if net in ("0", "gnd") else voltage(data, net)
+    return np.zeros_like(data["time"]) if net in ("0", "gnd") else measure.voltage(data, net)
 
 
 def peak(folder):
@@ -194,8 +153,8 @@ def peak(folder):
     if len(driver) != len(DRIVER):
         raise measure.MeasureError("the driver pair is not in the deck")
     for figure, terminal in (("vgd_driver", 0), ("vgs_driver", 2)):
-        emit(figure, max(float(np.abs(voltage(data, nets[1]) - terminal_wave(data, nets[terminal])).max()) for nets in driver))
-    gates = voltage(data, driver[0][1]) - voltage(data, driver[1][1])
+        emit(figure, max(float(np.abs(measure.voltage(data, nets[1]) - terminal_wave(data, nets[terminal])).max()) for nets in driver))
+    gates = measure.voltage(data, driver[0][1]) - measure.voltage(data, driver[1][1])
     emit("vgate_driver_v", 0.5 * float(np.abs(gates).max()))
 
 
@@ -206,14 +165,14 @@ def quiescent(folder):
         time = data["time"]
         stop = time[-1]
         start = stop - 20e-9
-        supply_current = -measure.window_mean(time, current(data, "vsup"), start, stop)
-        supply_volts = measure.window_mean(time, voltage(data, "vsupply"), start, stop)
-        main_p = measure.window_mean(time, current(data, "v.xdut.vsense_p"), start, stop)
-        main_n = measure.window_mean(time, current(data, "v.xdut.vsense_n"), start, stop)
-        driver = measure.window_mean(time, current(data, "v.xdut.vsense_drv"), start, stop)
+        supply_current = -measure.window_mean(time, measure.current(data, "vsup"), start, stop)
+        supply_volts = measure.window_mean(time, measure.voltage(data, "vsupply"), start, stop)
+        main_p = measure.window_mean(time, measure.current(data, "v.xdut.vsense_p"), start, stop)
+        main_n = measure.window_mean(time, measure.current(data, "v.xdut.vsense_n"), start, stop)
+        driver = measure.window_mean(time, measure.current(data, "v.xdut.vsense_drv"), start, stop)
         late = time >= stop - 50e-9
-        nodes = [voltage(data, "rf_out"), voltage(data, CASCODE_GATE)]
-        nodes += [voltage(data, a) + voltage(data, b) for a, b in COMMON_MODE.values()]
+        nodes = [measure.voltage(data, "rf_out"), measure.voltage(data, CASCODE_GATE)]
+        nodes += [measure.voltage(data, a) + measure.voltage(data, b) for a, b in COMMON_MODE.values()]
         idle.append(max(measure.detrended_peak_to_peak(time[late], node[late]) for node in nodes))
         emit(f"i_main_{mode}_ma", 1e3 * (main_p + main_n))
         emit(f"i_driver_{mode}_ma", 1e3 * driver)
@@ -252,16 +211,16 @@ def tracking(folder):
         time = data["time"]
         stop = time[-1]
         start = stop - IDLE_WINDOW
-        supply = measure.window_mean(time, voltage(data, "vsupply"), start, stop)
+        supply = measure.window_mean(time, measure.voltage(data, "vsupply"), start, stop)
         if abs(supply - volts) > 1e-3:
             raise measure.MeasureError(f"the {end} run is at {supply:g} V, not {volts:g} V")
-        main = current(data, "v.xdut.vsense_p") + current(data, "v.xdut.vsense_n")
+        main = measure.current(data, "v.xdut.vsense_p") + measure.current(data, "v.xdut.vsense_n")
         idle[end] = (measure.window_mean(time, main, start, stop),
-                     measure.window_mean(time, current(data, "v.xdut.vsense_drv"), start, stop))
+                     measure.window_mean(time, measure.current(data, "v.xdut.vsense_drv"), start, stop))
         emit(f"i_main_{end}_ma", 1e3 * idle[end][0])
         emit(f"i_driver_{end}_ma", 1e3 * idle[end][1])
         for name, node in REPLICA_GATES.items():
-            idle[end, name] = settle_time(time, voltage(data, node), ENABLE_EDGE)
+            idle[end, name] = settle_time(time, measure.voltage(data, node), ENABLE_EDGE)
             emit(f"startup_{name}_{end}_ns", 1e9 * idle[end, name])
     emit("main_change_pct", change_pct(idle["low"][0], idle["high"][0]))
     emit("driver_change_pct", change_pct(idle["low"][1], idle["high"][1]))
@@ -306,8 +265,8 @@ def bias_loop(folder):
         frequency = runs[0]["frequency"].real
         if len(frequency) != len(runs[1]["frequency"]) or np.any(frequency != runs[1]["frequency"].real):
             raise measure.MeasureError(f"the two runs of loop {name} differ in frequency")
-        ratio = return_ratio(voltage(runs[0], node), current(runs[0], probe),
-                             voltage(runs[1], node), current(runs[1], probe))
+        ratio = return_ratio(measure.voltage(runs[0], node), measure.current(runs[0], probe),
+                             measure.voltage(runs[1], node), measure.current(runs[1], probe))
         margin, crossing = phase_margin(frequency, ratio)
         emit(f"pm_{name}_deg", margin)
         emit(f"fc_{name}_mhz", 1e-6 * crossing)
@@ -320,10 +279,10 @@ def disabled(folder):
     if stop < DISABLED_SETTLE:
         raise measure.MeasureError(f"the disabled run ends at {stop:g} s, before {DISABLED_SETTLE:g} s")
     start = stop - DISABLED_WINDOW
-    supply = -measure.window_mean(time, current(data, "vsup"), start, stop)
-    reference = -measure.window_mean(time, current(data, "vref_supply"), start, stop)
+    supply = -measure.window_mean(time, measure.current(data, "vsup"), start, stop)
+    reference = -measure.window_mean(time, measure.current(data, "vref_supply"), start, stop)
     emit("ioff_ua", 1e6 * supply)
-    emit("iref_off_v", measure.window_mean(time, voltage(data, "iref"), start, stop))
+    emit("iref_off_v", measure.window_mean(time, measure.voltage(data, "iref"), start, stop))
     emit("iref_off_ua", 1e6 * reference)
 
 

@@ -80,3 +80,10 @@ def test_detrended_swing_ignores_quadratic_settling():
     assert measure.detrended_peak_to_peak(time, ramp) < 1e-9
     assert measure.detrended_peak_to_peak(time, ramp + ring) == pytest.approx(2e-3, rel=0.05)
     assert measure.dbv(0.0) == pytest.approx(-180.0)
+
+
+def test_rollett_factor_of_a_matched_attenuator():
+    s21 = np.array([0.5 + 0j])
+    k, delta = measure.stability(np.array([0j]), s21, s21, np.array([0j]))
+    assert k[0] == 2.125
+    assert delta[0] == 0.25

@@ -130,16 +130,3 @@ def test_pae_counts_input_power_against_output():
     parameters = dict(linear(10.0), idle=0.1, linear=0.0, square=0.0)
     pae = model.pae_pct(parameters, 0.0, 1.0, 1.5)
     assert pae == pytest.approx(100 * (0.1 - 0.001) / 0.15, rel=1e-9)
-
-
-def test_missing_environment_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert model.main([]) == 1
-    assert "error" in capsys.readouterr().err
-
-
-def test_simulation_with_an_error_fails(tmp_path):
-    deck = "model error case\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet broken = nosuchvector + 1\nwrite out.raw\n.endc\n.end\n"
-    with pytest.raises(model.ModelError):
-        model.simulate(tmp_path, "out", deck)

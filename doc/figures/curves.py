@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from igloo import model  # noqa: E402
-from igloo.post import stability  # noqa: E402
+from igloo.measure import stability  # noqa: E402
 from igloo.raw import vectors  # noqa: E402
 
 CORNERS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
