@@ -9,7 +9,7 @@ BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_lo
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all quick netlists layout extract lef figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
+.PHONY: all quick netlists symbols layout extract lef figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
 
 all: quick
 
@@ -21,6 +21,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem_home/.xschem build/xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# leaf symbols made by xschem's own symbol generator from copies of the schematics
+symbols: $(CELLS:%=build/symbols/%.sym)
+
+build/symbols/%.sym: xschem/%.sch
+	@mkdir -p build/symbols
+	cp $< build/symbols/$*.sch
+	awk -f $$(dirname $$(command -v xschem))/../share/xschem/make_sym.awk build/symbols/$*.sch > /dev/null
+	@grep -q '^K {type=subcircuit' $@ || { echo "no subcircuit symbol in $@"; exit 1; }
 
 # schematic copies under other names, so that no layout replaces them, with the drawn core's wire loads
 build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice spice/igd_core_wires.spice
