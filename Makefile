@@ -63,15 +63,11 @@ build/lef/%.lef: build/gds/%.gds build/xschem/%.spice layout/lef.tcl
 	CELL=$* $(MAGIC) layout/lef.tcl < /dev/null > build/$*_lef.log 2>&1 || { cat build/$*_lef.log; exit 1; }
 	@grep -q '^MACRO $*$$' $@ || { cat build/$*_lef.log; echo "no macro $* in $@"; exit 1; }
 
-# the committed plot of the layout is made here, with KLayout's Python
-figures: build/gds/igd_core.gds layout/plot.py
-	$${PYTHON_EXE:-python3} layout/plot.py build/gds/igd_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/figures/igd_core_layout.png
+# the committed plots of the drawn cells, with KLayout's Python
+figures: $(DRAWN:%=doc/figures/%_layout.png)
 
-# one run of each main bench at tt, 1.5 V, 27 C, with no supply or temperature sweep and no mismatch
-quick: netlists extract
-	@signoff sim signoff/igloo_drive.toml $(QUICK) --corner tt --at vdd=1.5 --at temp=27 --samples 0 --out build/quick > build/quick.log; \
-	  status=$$?; $(PYTHON) -m igloo.report --brief --values build/quick/spec/values.csv || { cat build/quick.log; exit 1; }; \
-	  tail -n 1 build/quick.log; exit $$status
+doc/figures/%_layout.png: build/gds/%.gds build/xschem/%.spice layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/$*.gds build/xschem/$*.spice $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # the datasheet's curves: the model and the s-parameters at each corner's own supply and temperature
 curves: netlists extract
