@@ -13,7 +13,7 @@ vmode mode 0 pwl(0 0 10n 0 10.1n {mode_high*vdd})
 
 * idle_dbv is floored at 1 nV (-180 dBV), because a swing of exactly zero has no value in dB
 .control
-save time v(rf_out) i(vsup) v(vsupply) i(v.xdut.vsense_p) i(v.xdut.vsense_n) i(v.xdut.vsense_drv) v(xdut.gp_drv) v(xdut.gn_drv) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.outp) v(xdut.outn) v(xdut.xcore.cascode_gate)
+save time v(rf_out) v(iref) i(vsup) v(vsupply) i(v.xdut.vsense_p) i(v.xdut.vsense_n) i(v.xdut.vsense_drv) v(xdut.gp_drv) v(xdut.gn_drv) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.outp) v(xdut.outn) v(xdut.xcore.cascode_gate)
 tran 10p 200n 0 20p
 write quiescent_lp.raw
 alterparam mode_high = 1

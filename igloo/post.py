@@ -29,6 +29,14 @@ IDLE_WINDOW = 20e-9
 SETTLE_TOLERANCE = 0.01
 REPLICA_GATES = {"main": "xdut.vb_main", "driver": "xdut.vb_drv"}
 LOOPS = {"main": ("ib_main", "vloop_main"), "drv": ("ib_drv", "vloop_drv")}
+TURN_ON_EDGE = 10e-9
+MODE_EDGES = {"mode_up_ns": (220e-9, 288e-9, 290e-9), "mode_down_ns": (290e-9, 308e-9, 310e-9)}
+TURN_ON_DB = 1.0
+
+# At 6 dBm both modes are near saturation and differ by about 0.5 dB, so a mode change is timed to 0.1 dB.
+MODE_DB = 0.1
+LEVEL_RAMPS = {"en": ("xdut.vb_main", (0.1e-6, 2.1e-6), (2.3e-6, 4.3e-6)),
+               "mode": ("xdut.vb_aux", (4.8e-6, 6.8e-6), (7.0e-6, 9.0e-6))}
 
 
 def emit(name, value):
@@ -80,6 +88,23 @@ def drive(folder):
     emit("vgs_cascode_v", cascode_gate_v)
 
 
+def envelope_settle(time, wave, edge, final_start, final_stop, tolerance_db):
+    """Time from edge after which each cycle's amplitude stays within tolerance_db of the final window's."""
+    final = abs(measure.fundamental(time, wave, final_start, int(round((final_stop - final_start) * measure.F0))))
+    if not final > 0:
+        raise measure.MeasureError("the output has no amplitude in its final window")
+    period = 1 / measure.F0
+    count = int((final_start - edge) * measure.F0)
+    outside = [k for k in range(count)
+               if not abs(20 * np.log10(max(abs(measure.fundamental(time, wave, edge + k * period, 1)), 1e-30) / final))
+               <= tolerance_db]
+    if not outside:
+        return 0.0
+    if outside[-1] == count - 1:
+        raise measure.MeasureError("the output has not settled before its final window")
+    return (outside[-1] + 1) * period
+
+
 def function(folder):
     data = vectors(folder / "function.raw")
     time = data["time"]
@@ -92,6 +117,8 @@ def function(folder):
     spur_dbc, spur_cm_dbv = spurs(data, start)
     emit("pout_dbm", output_dbm)
     emit("settle_db", abs(late_dbm - early_dbm))
+    emit("turn_on_ns", 1e9 * envelope_settle(time, measure.voltage(data, "rf_out"), TURN_ON_EDGE, start, time[-1],
+                                             TURN_ON_DB))
     emit("spur_dbc", spur_dbc)
     emit("spur_cm_dbv", spur_cm_dbv)
 
@@ -123,6 +150,7 @@ def sparam(folder):
         emit(f"gain_{mode}_db", float(np.interp(measure.F0, frequency, gain)))
         emit(f"flat_{mode}_db", float(gain[flat].max() - gain[flat].min()))
         emit(f"s11_{mode}_db", float(reflection[match].max()))
+        emit(f"s22_{mode}_db", float(20 * np.log10(np.abs(sparameter(fine, "s_2_2")))[match].max()))
         emit(f"kmin_{mode}", float(k.min()))
         emit(f"dmax_{mode}", float(delta.max()))
 
@@ -156,6 +184,9 @@ def peak(folder):
         emit(figure, max(float(np.abs(measure.voltage(data, nets[1]) - terminal_wave(data, nets[terminal])).max()) for nets in driver))
     gates = measure.voltage(data, driver[0][1]) - measure.voltage(data, driver[1][1])
     emit("vgate_driver_v", 0.5 * float(np.abs(gates).max()))
+    for figure, (edge, final_start, final_stop) in MODE_EDGES.items():
+        emit(figure, 1e9 * envelope_settle(data["time"], measure.voltage(data, "rf_out"), edge, final_start, final_stop,
+                                           MODE_DB))
 
 
 def quiescent(folder):
@@ -177,6 +208,7 @@ def quiescent(folder):
         emit(f"i_main_{mode}_ma", 1e3 * (main_p + main_n))
         emit(f"i_driver_{mode}_ma", 1e3 * driver)
         if mode == "lp":
+            emit("iref_on_v", measure.window_mean(time, measure.voltage(data, "iref"), start, stop))
             emit("pq_mw", 1e3 * supply_current * supply_volts)
             emit("iq_ma", 1e3 * supply_current)
             emit("imbalance_pct", 100 * (main_p - main_n) / (0.5 * (main_p + main_n)))
@@ -286,8 +318,34 @@ def disabled(folder):
     emit("iref_off_ua", 1e6 * reference)
 
 
+def crossing(time, pin, node, window, level):
+    """Pin voltage where node first crosses level inside window."""
+    inside = np.nonzero((time >= window[0]) & (time <= window[1]))[0]
+    above = node[inside] >= level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if above[0] == above[-1] or len(changes) == 0:
+        raise measure.MeasureError(f"the node does not cross {level:g} V between {window[0]:g} and {window[1]:g} s")
+    k = inside[changes[0]]
+    share = (level - node[k]) / (node[k + 1] - node[k])
+    return float(pin[k] + share * (pin[k + 1] - pin[k]))
+
+
+def levels(folder):
+    """Fraction of vdd at which each pin turns its bias node on while rising and off while falling."""
+    data = vectors(folder / "levels.raw")
+    time = data["time"]
+    for pin, (node, rising, falling) in LEVEL_RAMPS.items():
+        wave = measure.voltage(data, node)
+        held = measure.window_mean(time, wave, rising[1], falling[0])
+        supply = measure.window_mean(time, measure.voltage(data, "vdd"), rising[1], falling[0])
+        if not (held > 0.1 and supply > 1):
+            raise measure.MeasureError(f"{node} holds {held:g} V with {pin} high, so the bias did not start")
+        for edge, window in (("rise", rising), ("fall", falling)):
+            emit(f"{pin}_{edge}_frac", crossing(time, measure.voltage(data, pin), wave, window, held / 2) / supply)
+
+
 BENCHES = {"drive": drive, "function": function, "sparam": sparam, "peak": peak, "quiescent": quiescent,
-           "tracking": tracking, "bias_loop": bias_loop, "disabled": disabled}
+           "tracking": tracking, "bias_loop": bias_loop, "disabled": disabled, "levels": levels}
 
 
 def main(argv=None):

@@ -31,6 +31,27 @@ def test_unsettled_wave_fails():
         post.settle_time(time, np.full_like(time, np.nan), 1e-9)
 
 
+def test_envelope_settle_of_a_rising_carrier():
+    time = np.arange(0, 200e-9, 10e-12)
+    tau = 8e-9
+    amplitude = 0.9 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / tau))
+    wave = amplitude * np.sin(2 * np.pi * measure.F0 * time)
+    expected = tau * np.log(1 / (1 - 10 ** (-1 / 20)))
+    found = post.envelope_settle(time, wave, 20e-9, 150e-9, 160e-9, 1.0)
+    assert found == pytest.approx(expected, abs=1.5 / measure.F0)
+
+
+def test_envelope_settle_of_a_falling_carrier_and_an_unsettled_one():
+    time = np.arange(0, 200e-9, 10e-12)
+    amplitude = 0.3 + 0.6 * np.exp(-np.clip(time - 20e-9, 0, None) / 5e-9)
+    wave = amplitude * np.sin(2 * np.pi * measure.F0 * time)
+    expected = 5e-9 * np.log(0.6 / (0.3 * (10 ** (1 / 20) - 1)))
+    assert post.envelope_settle(time, wave, 20e-9, 150e-9, 160e-9, 1.0) == pytest.approx(expected, abs=1.5 / measure.F0)
+    late_step = np.where(time < 149.8e-9, 0.9, 0.3) * np.sin(2 * np.pi * measure.F0 * time)
+    with pytest.raises(measure.MeasureError):
+        post.envelope_settle(time, late_step, 20e-9, 150e-9, 160e-9, 1.0)
+
+
 def injected_runs(a11, a12, a21, a22):
     """Node voltage and probe current of both Tian runs for a break with admittance matrix a."""
     total = a11 + a12 + a21 + a22
@@ -172,6 +193,7 @@ def test_match_takes_the_worst_reflection_inside_the_band(tmp_path, capsys):
     assert found["s11_lp_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
     assert found["flat_hp_db"] == pytest.approx(20 * np.log10(2), abs=1e-4)
     assert found["gain_hp_db"] == pytest.approx(20 * np.log10(5), abs=1e-4)
+    assert found["s22_lp_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
 
 
 def test_match_band_with_too_few_points_fails(tmp_path):
@@ -185,3 +207,37 @@ def test_sparameters_without_reflection_fail(tmp_path):
     raw = tmp_path / "sparam_band_lp.raw"
     raw.write_text(raw.read_text().replace("\ts_1_1\t", "\ts_9_9\t"))
     assert post.main(["sparam", "--folder", str(tmp_path)]) == 1
+
+
+def write_levels(path, en_on, en_off, mode_on, mode_off, vdd=1.5):
+    time = np.arange(0, 9.1e-6, 1e-9)
+    en = np.interp(time, [0, 0.1e-6, 2.1e-6, 2.3e-6, 4.3e-6, 4.4e-6, 4.5e-6], [0, 0, vdd, vdd, 0, 0, vdd])
+    mode = np.interp(time, [0, 4.5e-6, 4.6e-6, 4.8e-6, 6.8e-6, 7e-6, 9e-6], [vdd, vdd, 0, 0, vdd, vdd, 0])
+    rising = np.gradient(en) >= 0
+    main = 0.7 * np.where(rising, en > en_on * vdd, en > en_off * vdd)
+    rising = np.gradient(mode) >= 0
+    aux = 0.3 * np.where(rising, mode > mode_on * vdd, mode > mode_off * vdd) * (en > 0.5 * vdd)
+    names = ["time", "v(en)", "v(mode)", "v(vdd)", "v(xdut.vb_main)", "v(xdut.vb_aux)"]
+    columns = [time, en, mode, np.full_like(time, vdd), main, aux]
+    lines = ["Title: t", "Date: x", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(len(time)):
+        lines.append(f" {row}\t" + "\n\t".join(f"{column[row]:.12g}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_levels_of_known_thresholds(tmp_path, capsys):
+    write_levels(tmp_path / "levels.raw", 0.62, 0.48, 0.55, 0.41)
+    found = figures(capsys, tmp_path, "levels")
+    assert found["en_rise_frac"] == pytest.approx(0.62, abs=0.002)
+    assert found["en_fall_frac"] == pytest.approx(0.48, abs=0.002)
+    assert found["mode_rise_frac"] == pytest.approx(0.55, abs=0.002)
+    assert found["mode_fall_frac"] == pytest.approx(0.41, abs=0.002)
+
+
+def test_levels_without_a_bias_fail(tmp_path):
+    write_levels(tmp_path / "levels.raw", 1.2, 1.1, 0.55, 0.41)
+    assert post.main(["levels", "--folder", str(tmp_path)]) == 1
+
