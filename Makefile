@@ -9,7 +9,7 @@ BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_lo
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all quick netlists symbols layout extract lef figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
+.PHONY: all quick netlists symbols layout extract lef figures curves tt schematic docs test pytest signoff verdicts loadpull crossed clean
 
 all: quick
 
@@ -92,6 +92,12 @@ loadpull: netlists
 # each block's shortest bench at four corners that cross process, passives, supply and temperature
 crossed: netlists extract
 	$(PYTHON) -m igloo.crossed
+
+# the README's and the datasheet's tables, from a finished run of the whole configuration
+RUN ?= build/signoff/igloo_drive
+LABEL ?= the run of signoff run signoff/igloo_drive.toml in $(RUN)
+docs:
+	$(PYTHON) -m igloo.report --write $(RUN) --label "$(LABEL)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

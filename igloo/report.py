@@ -1,10 +1,16 @@
 import argparse
 import csv
+import json
+import re
 import sys
 import tomllib
 from pathlib import Path
 
+from igloo import model
 from igloo.measure import MeasureError, worst
+
+CORNERS = ("tt", "ss", "ff")
+MODE_NAMES = {"hp": "high-power", "lp": "low-power"}
 
 
 def rows(config):
@@ -46,6 +52,10 @@ def limit_text(spec):
     return "none"
 
 
+def bounded(spec):
+    return "min" in spec or "max" in spec
+
+
 def margin(spec, value):
     """Distance of value inside the nearer of the row's limits, negative outside."""
     inside = []
@@ -56,27 +66,18 @@ def margin(spec, value):
     return min(inside)
 
 
-def worst_cell(measured, name, spec):
-    """Figure and place with the least margin to the row's limit, or to the nearer of two limits."""
-    if name not in measured:
-        return ["not run", ""]
+def verdict(spec, value):
+    if not bounded(spec):
+        return "no limit"
+    met = "met" if margin(spec, value) >= 0 else "missed"
+    return f"{met}, stretch" if spec.get("stretch") else met
+
+
+def worst_point(measured, name, spec):
+    """Value and place with the least margin to the row's limit, or to the nearer of two limits."""
     every = measured[name]
     pick = worst({index: margin(spec, value) for index, (_, value) in enumerate(every)}, "higher")
-    return [number(every[pick][1]), every[pick][0]]
-
-
-def table(config, extracted_csv, schematic_csv):
-    extracted = values(extracted_csv)
-    schematic = values(schematic_csv)
-    lines = ["| Row | Limit | Extracted core | Where | Schematic | Where |", "|---|---|---|---|---|---|"]
-    for spec in rows(config):
-        name = spec["name"]
-        if name not in extracted or spec.get("stretch") or "samples" in spec:
-            continue
-        unit = spec.get("unit", "")
-        cells = [name, f"{limit_text(spec)} {unit}".strip()] + worst_cell(extracted, name, spec) + worst_cell(schematic, name, spec)
-        lines.append("| " + " | ".join(cells) + " |")
-    return "\n".join(lines)
+    return every[pick][1], every[pick][0]
 
 
 def source(spec):
@@ -87,54 +88,47 @@ def source(spec):
         return "lumped netlist"
     if bench.endswith("_sch"):
         return "schematic"
-    return "extracted core"
+    return "extracted"
 
 
-def datasheet(config, values_csv):
-    """Every row with its limit, worst figure, where it falls and where the figure comes from, as an RST list-table."""
+def summary(measured, spec):
+    """Limit, figure, place, source and verdict of a row; the span of its values where it has no limit."""
+    name = spec["name"]
+    unit = spec.get("unit", "")
+    limit = f"{limit_text(spec)} {unit}".strip() if bounded(spec) else "none"
+    notes = (["stretch"] if spec.get("stretch") else []) + (
+        [f"{spec.get('statistic', 'each')} of {spec['samples']} samples"] if "samples" in spec else [])
+    if notes:
+        limit = f"{limit}, {', '.join(notes)}"
+    if name not in measured:
+        return [name, limit, "not run", "", source(spec), "not run"]
+    if bounded(spec):
+        value, where = worst_point(measured, name, spec)
+        return [name, limit, f"{number(value)} {unit}".strip(), where, source(spec), verdict(spec, value)]
+    found = [value for _, value in measured[name]]
+    places = list(dict.fromkeys(place for place, _ in measured[name]))
+    span = f"{number(min(found))} to {number(max(found))}" if len(found) > 1 else number(found[0])
+    where = places[0] if len(places) == 1 else f"{len(places)} points"
+    return [name, limit, f"{span} {unit}".strip(), where, source(spec), "no limit"]
+
+
+def readme_table(config, values_csv):
+    """Every row with a limit that is not a stretch row, as a markdown table."""
     measured = values(values_csv)
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Limit", "     - Worst", "     - Where", "     - From"]
+    lines = ["| Row | Limit | Worst | Where | From | Verdict |", "|---|---|---|---|---|---|"]
     for spec in rows(config):
-        name = spec["name"]
-        unit = spec.get("unit", "")
-        if "min" in spec or "max" in spec:
-            limit = f"{limit_text(spec)} {unit}"
-            figure, where = worst_cell(measured, name, spec)
-            figure = f"{figure} {unit}" if where else figure
-        else:
-            limit = "none"
-            found = measured.get(name, [])
-            figure = " and ".join(f"{number(value)} {unit}" for _, value in found) or "not run"
-            where = ", ".join(dict.fromkeys(place for place, _ in found))
-        notes = []
-        if spec.get("stretch"):
-            notes.append("stretch")
-        if "samples" in spec:
-            notes.append(f"{spec.get('statistic', 'each')} of {spec['samples']} samples")
-        if notes:
-            limit = f"{limit.strip()}, {', '.join(notes)}"
-        cells = [name, limit.strip(), figure.strip(), where, source(spec)]
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+        if bounded(spec) and not spec.get("stretch"):
+            lines.append("| " + " | ".join(summary(measured, spec)) + " |")
     return "\n".join(lines)
 
 
-def netlists(config):
-    """Drawn and schematic cells of a configuration, from its library and cell entries."""
-    data = tomllib.loads(Path(config).read_text())
-    cells = data.get("library", {}).get("cells", [])
-    drawn = {entry["name"] for entry in data.get("cell", []) if entry.get("layout")}
-    if data.get("library", {}).get("layout"):
-        drawn = set(cells)
-    return [cell for cell in cells if cell in drawn], [cell for cell in cells if cell not in drawn]
-
-
-def verdict(spec, value):
-    if "min" not in spec and "max" not in spec:
-        return "no limit"
-    met = "met" if margin(spec, value) >= 0 else "missed"
-    return f"{met}, stretch" if spec.get("stretch") else met
+def datasheet_table(config, values_csv):
+    """Every row as an RST csv-table."""
+    measured = values(values_csv)
+    lines = [".. csv-table::", '   :header: "Row", "Limit", "Worst or span", "Where", "From", "Verdict"', ""]
+    for spec in rows(config):
+        lines.append("   " + ", ".join(f'"{cell}"' for cell in summary(measured, spec)))
+    return "\n".join(lines)
 
 
 def brief(config, values_csv):
@@ -156,22 +150,108 @@ def brief(config, values_csv):
     return "\n".join(lines)
 
 
+def netlists(config):
+    """Drawn and schematic cells of a configuration, from its library and cell entries."""
+    data = tomllib.loads(Path(config).read_text())
+    cells = data.get("library", {}).get("cells", [])
+    drawn = {entry["name"] for entry in data.get("cell", []) if entry.get("layout")}
+    if data.get("library", {}).get("layout"):
+        drawn = set(cells)
+    return [cell for cell in cells if cell in drawn], [cell for cell in cells if cell not in drawn]
+
+
+def simple_table(header, body):
+    """An RST simple table, its columns as wide as their widest cell."""
+    widths = [max(len(str(line[k])) for line in [header] + body) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    def text(line):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+    return "\n".join([rule, text(header), rule] + [text(line) for line in body] + [rule])
+
+
+def model_records(folder):
+    """The model's records of one run, per corner and mode, read from each corner's model.json."""
+    records = {}
+    for corner in CORNERS:
+        path = Path(folder) / "spec" / "model" / corner / "model.json"
+        try:
+            records[corner] = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"cannot read the model's record {path}: {error}") from error
+    return records
+
+
+def model_tables(folder):
+    records = model_records(folder)
+    agreement, backoff, parameters = [], [], []
+    for corner, record in records.items():
+        efficiency = record["efficiency"]
+        for mode, found in record["modes"].items():
+            fitted = found["parameters"]
+            label = f"{corner}, {MODE_NAMES[mode]}"
+            agreement.append([label, f"{found['pout_dbm']:.2f}", f"{found['transistors']['pout_dbm']:.2f}",
+                              f"{found['error_db']:.2f}", f"{found['pae_pct']:.1f}",
+                              f"{found['transistors']['pae_pct']:.1f}",
+                              f"{fitted['amam_rms_db']:.3f}", f"{fitted['ampm_rms_deg']:.1f}"])
+            pae = [f"{value:.1f}" for _, _, value in model.backoff_record(fitted, efficiency, record["vdd"])]
+            backoff.append([label, f"{found['op1db_dbm']:.2f}", f"{found['imd3_dbc']:.1f}", *pae[:4]])
+            parameters.append([label, f"{record['vdd']:g}"] + [f"{fitted[key]:.5g}" for key in
+                              ("gain", "saturation", "smoothness", "expansion", "alpha", "beta", "offset",
+                               "idle", "linear", "square")])
+    return "\n\n".join([
+        simple_table(["Corner, mode", "Model (dBm)", "Transistors (dBm)", "Difference (dB)", "Model PAE (%)",
+                      "Transistor PAE (%)", "AM-AM rms (dB)", "AM-PM rms (deg)"], agreement),
+        simple_table(["Corner, mode", "OP1dB (dBm)", "IMD3 (dBc)", "PAE at 3 dBm (%)", "3 dB back-off",
+                      "6 dB back-off", "9 dB back-off"], backoff),
+        simple_table(["Corner, mode", "vdd (V)", "g0", "s (sqrt W)", "p", "a_x (sqrt W)", "alpha (deg/W)",
+                      "beta (1/W)", "phi0 (deg)", "I0 (A)", "I1 (A/sqrt W)", "I2 (A/W)"], parameters)])
+
+
+def replace_block(path, name, text, comment):
+    """Put text between a document's begin and end markers of name."""
+    begin, end = comment(f"{name}: written by python3 -m igloo.report, not edited by hand"), comment(f"end of {name}")
+    content = Path(path).read_text()
+    pattern = re.compile(re.escape(begin) + r"\n.*?\n" + re.escape(end), re.S)
+    if len(pattern.findall(content)) != 1:
+        raise MeasureError(f"{path} does not hold exactly one block {name}")
+    Path(path).write_text(pattern.sub(lambda _: f"{begin}\n\n{text}\n\n{end}", content))
+
+
+def markdown_comment(text):
+    return f"<!-- {text} -->"
+
+
+def rst_comment(text):
+    return f".. {text}"
+
+
+def write_documents(config, run, label, readme, datasheet):
+    values_csv = Path(run) / "spec" / "values.csv"
+    heading = f"From {label}."
+    replace_block(readme, "results", f"{heading}\n\n{readme_table(config, values_csv)}", markdown_comment)
+    replace_block(datasheet, "results", f"{heading}\n\n{datasheet_table(config, values_csv)}", rst_comment)
+    replace_block(datasheet, "model", f"{heading}\n\n{model_tables(run)}", rst_comment)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m igloo.report")
     parser.add_argument("--config", default="signoff/igloo_drive.toml")
     parser.add_argument("--values", default="build/signoff/igloo_drive/spec/values.csv")
-    parser.add_argument("--schematic", default="build/schematic/spec/values.csv")
     parser.add_argument("--brief", action="store_true", help="one run's figures beside their limits")
-    parser.add_argument("--datasheet", action="store_true", help="every row as an RST table with its source")
+    parser.add_argument("--write", metavar="RUN", help="write the README's and the datasheet's tables from RUN, "
+                                                       "a signoff run folder such as build/signoff/igloo_drive")
+    parser.add_argument("--label", default="the run named by --write", help="the run's name in the documents")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.brief:
+        if arguments.write:
+            write_documents(arguments.config, arguments.write, arguments.label, arguments.readme, arguments.datasheet)
+        elif arguments.brief:
             print(brief(arguments.config, arguments.values))
-        elif arguments.datasheet:
-            print(datasheet(arguments.config, arguments.values))
         else:
-            print(table(arguments.config, arguments.values, arguments.schematic))
-    except (OSError, KeyError, MeasureError, tomllib.TOMLDecodeError) as error:
+            print(readme_table(arguments.config, arguments.values))
+    except (OSError, KeyError, MeasureError, model.ModelError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

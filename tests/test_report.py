@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from igloo import report
@@ -29,11 +31,11 @@ def write(tmp_path, records, schematic=(), limits=LIMITS):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_in_both_orders(tmp_path, order):
     records = ["pout,tt temp=27 vdd=1.5,16.2,dBm,schematic", "pout,ss temp=85 vdd=1.35,12.8,dBm,schematic",
-               "vpeak,ff temp=-40 vdd=1.65,2.5,V,schematic", "vpeak,tt temp=-40 vdd=1.65,2.4,V,schematic"][::order]
-    schematic = ["pout,ss temp=85 vdd=1.35,13.1,dBm,schematic", "pout,tt temp=27 vdd=1.5,16.4,dBm,schematic"][::order]
-    text = report.table(*write(tmp_path, records, schematic))
-    assert "| pout | at least 14 dBm | 12.800 | ss temp=85 vdd=1.35 | 13.100 | ss temp=85 vdd=1.35 |" in text
-    assert "| vpeak | at most 1.95 V | 2.500 | ff temp=-40 vdd=1.65 | not run |  |" in text
+               "vpeak,ff temp=-40 vdd=1.65,1.9,V,schematic", "vpeak,tt temp=-40 vdd=1.65,1.8,V,schematic"][::order]
+    config, values, _ = write(tmp_path, records)
+    text = report.readme_table(config, values)
+    assert "| pout | at least 14 dBm | 12.800 dBm | ss temp=85 vdd=1.35 | extracted | missed |" in text
+    assert "| vpeak | at most 1.95 V | 1.900 V | ff temp=-40 vdd=1.65 | extracted | met |" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -47,13 +49,13 @@ max = 10
 unit = "%"
 """
     records = ["change,tt,6.0,%,schematic", "change,ss,-8.5,%,schematic", "change,ff,8.0,%,schematic"][::order]
-    text = report.table(*write(tmp_path, records, limits=limits))
-    assert "| change | from -10 to 10 % | -8.500 | ss | not run |  |" in text
+    config, values, _ = write(tmp_path, records, limits=limits)
+    assert "| change | from -10 to 10 % | -8.500 % | ss | extracted | met |" in report.readme_table(config, values)
 
 
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(MeasureError):
-        report.table(*write(tmp_path, ["pout,tt,16.x,dBm,schematic"]))
+        report.readme_table(*write(tmp_path, ["pout,tt,16.x,dBm,schematic"])[:2])
 
 
 def test_missing_values_file_fails(tmp_path):
@@ -93,15 +95,42 @@ def test_datasheet_names_worst_and_source_in_both_orders(tmp_path, order):
     records = ["pout,tt temp=27 vdd=1.5,16.2,dBm,schematic", "pout,ss temp=85 vdd=1.35,12.8,dBm,schematic",
                "vpeak,ff temp=-40 vdd=1.65,1.7,V,schematic", "vpeak,tt temp=-40 vdd=1.65,1.8,V,schematic"][::order]
     config, values, _ = write(tmp_path, records)
-    text = report.datasheet(config, values)
-    assert "   * - pout\n     - at least 14 dBm\n     - 12.800 dBm\n     - ss temp=85 vdd=1.35\n     - extracted core" in text
-    assert "   * - vpeak\n     - at most 1.95 V\n     - 1.800 V\n     - tt temp=-40 vdd=1.65\n     - extracted core" in text
+    text = report.datasheet_table(config, values)
+    assert '   "pout", "at least 14 dBm", "12.800 dBm", "ss temp=85 vdd=1.35", "extracted", "missed"' in text
+    assert '   "vpeak", "at most 1.95 V", "1.800 V", "tt temp=-40 vdd=1.65", "extracted", "met"' in text
 
 
-def test_datasheet_keeps_both_values_of_a_statistic_row(tmp_path):
+def test_datasheet_gives_the_span_of_a_row_without_limit(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "imbalance"\nfigure = "quiescent.imbalance_pct"\nunit = "%"\nstretch = true\nsamples = 30\nstatistic = "3sigma"\n')
     (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
-    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\nimbalance,"tt, 3sigma of 30 samples",-2.97,%,schematic\n'
-                                         'imbalance,"tt, 3sigma of 30 samples",3.04,%,schematic\n')
-    text = report.datasheet(tmp_path / "config.toml", tmp_path / "values.csv")
-    assert "     - -2.970 % and 3.040 %\n     - tt, 3sigma of 30 samples\n" in text
+    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\nimbalance,"tt, 3sigma of 30 samples",3.04,%,schematic\n'
+                                         'imbalance,"tt, 3sigma of 30 samples",-2.97,%,schematic\n')
+    text = report.datasheet_table(tmp_path / "config.toml", tmp_path / "values.csv")
+    assert '"imbalance", "none, stretch, 3sigma of 30 samples", "-2.970 to 3.040 %", "tt, 3sigma of 30 samples"' in text
+
+
+def test_a_document_without_its_block_fails(tmp_path):
+    document = tmp_path / "README.md"
+    document.write_text("# title\n<!-- results: written by python3 -m igloo.report, not edited by hand -->\nold\n"
+                        "<!-- end of results -->\n")
+    report.replace_block(document, "results", "new", report.markdown_comment)
+    assert "\nnew\n" in document.read_text() and "old" not in document.read_text()
+    with pytest.raises(MeasureError):
+        report.replace_block(document, "model", "new", report.markdown_comment)
+
+
+def test_model_tables_read_each_corner_and_fail_without_one(tmp_path):
+    parameters = {"gain": 10.0, "saturation": 0.3, "smoothness": 1.0, "expansion": 1.0, "alpha": 0.0, "beta": 0.0,
+                  "offset": 0.0, "idle": 0.02, "linear": 0.0, "square": 1.0, "amam_rms_db": 0.05, "ampm_rms_deg": 2.0}
+    found = {"parameters": parameters, "transistors": {"pout_dbm": 18.0, "pae_pct": 30.0}, "pout_dbm": 17.5,
+             "pae_pct": 31.0, "op1db_dbm": 17.0, "imd3_dbc": -26.0, "error_db": 0.5}
+    for corner in report.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        record = {"vdd": 1.5, "efficiency": 0.789, "modes": {"hp": found, "lp": found}}
+        (folder / "model.json").write_text(json.dumps(record))
+    text = report.model_tables(tmp_path)
+    assert "ss, low-power   17.50" in text
+    (tmp_path / "spec" / "model" / "ff" / "model.json").unlink()
+    with pytest.raises(MeasureError):
+        report.model_tables(tmp_path)
