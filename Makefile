@@ -102,14 +102,14 @@ docs:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run even after one fails, each into its own log, which is printed whole
+# The configurations run side by side, each into its own log, which is printed whole when it ends,
+# and every one runs even after another fails.
 signoff: netlists extract lef
-	@mkdir -p build/logs; status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 || status=1; \
-	  cat build/logs/signoff_$$name.log; \
-	done; exit $$status
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_CONFIGS)) -Otarget $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@signoff run signoff/$*.toml > build/logs/signoff_$*.log 2>&1; status=$$?; cat build/logs/signoff_$*.log; exit $$status
 
 # the last line of each configuration's run, after the pending list
 verdicts:
