@@ -93,11 +93,12 @@ loadpull: netlists
 crossed: netlists extract
 	$(PYTHON) -m igloo.crossed
 
-# the README's and the datasheet's tables, from a finished run of the whole configuration
-RUN ?= build/signoff/igloo_drive
-LABEL ?= the run of signoff run signoff/igloo_drive.toml in $(RUN)
+# the README's and the datasheet's tables, from a finished run of the whole configuration in RUN_ROOT
+RUN_ROOT ?= .
+LABEL ?= the run of signoff run signoff/igloo_drive.toml in $(RUN_ROOT)
 docs:
-	$(PYTHON) -m igloo.report --write $(RUN) --label "$(LABEL)"
+	$(PYTHON) -m igloo.report --write $(RUN_ROOT)/build/signoff/igloo_drive --label "$(LABEL)" \
+	  --lef $(DRAWN:%=$(RUN_ROOT)/build/lef/%.lef)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

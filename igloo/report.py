@@ -207,6 +207,42 @@ def model_tables(folder):
                       "beta (1/W)", "phi0 (deg)", "I0 (A)", "I1 (A/sqrt W)", "I2 (A/W)"], parameters)])
 
 
+def lef_pins(path):
+    """Size of a LEF macro and each pin's first rectangle, from the macro's lower-left corner, in um."""
+    text = Path(path).read_text()
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
+    if not size:
+        raise MeasureError(f"{path} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+        shift = (float(origin.group(1)), float(origin.group(2))) if origin else (0.0, 0.0)
+        pins = []
+        for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+            found = re.search(r"LAYER\s+(\S+)\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body)
+            if not found:
+                raise MeasureError(f"pin {name} of {path} has no rectangle")
+            x1, y1, x2, y2 = (float(value) for value in found.groups()[1:])
+            pins.append((name, found.group(1), (x1 + x2) / 2 + shift[0], (y1 + y2) / 2 + shift[1]))
+    except ValueError as error:
+        raise MeasureError(f"unparsed number in {path}: {error}") from error
+    if not pins:
+        raise MeasureError(f"{path} has no pin")
+    return width, height, pins
+
+
+def layout_tables(lef_paths):
+    """Each drawn cell's size and the centre of each pin's first shape."""
+    size, pins = [], []
+    for path in lef_paths:
+        width, height, found = lef_pins(path)
+        cell = Path(path).stem
+        size.append([cell, f"{width:.1f}", f"{height:.1f}", f"{width * height:,.0f}"])
+        pins += [[cell, name, layer, f"{x:.1f}", f"{y:.1f}"] for name, layer, x, y in found]
+    return "\n\n".join([simple_table(["Cell", "Width (um)", "Height (um)", "Area (um2)"], size),
+                        simple_table(["Cell", "Pin", "Layer", "x (um)", "y (um)"], pins)])
+
+
 def replace_block(path, name, text, comment):
     """Put text between a document's begin and end markers of name."""
     begin, end = comment(f"{name}: written by python3 -m igloo.report, not edited by hand"), comment(f"end of {name}")
@@ -225,12 +261,14 @@ def rst_comment(text):
     return f".. {text}"
 
 
-def write_documents(config, run, label, readme, datasheet):
+def write_documents(config, run, label, readme, datasheet, lef_paths):
     values_csv = Path(run) / "spec" / "values.csv"
     heading = f"From {label}."
     replace_block(readme, "results", f"{heading}\n\n{readme_table(config, values_csv)}", markdown_comment)
     replace_block(datasheet, "results", f"{heading}\n\n{datasheet_table(config, values_csv)}", rst_comment)
     replace_block(datasheet, "model", f"{heading}\n\n{model_tables(run)}", rst_comment)
+    replace_block(datasheet, "layout", f"From the LEF abstracts that Magic wrote in the same build.\n\n"
+                                      f"{layout_tables(lef_paths)}", rst_comment)
 
 
 def main(argv=None):
@@ -241,12 +279,16 @@ def main(argv=None):
     parser.add_argument("--write", metavar="RUN", help="write the README's and the datasheet's tables from RUN, "
                                                        "a signoff run folder such as build/signoff/igloo_drive")
     parser.add_argument("--label", default="the run named by --write", help="the run's name in the documents")
+    parser.add_argument("--lef", nargs="*", default=[], help="the drawn cells' LEF abstracts of the same build")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     arguments = parser.parse_args(argv)
     try:
         if arguments.write:
-            write_documents(arguments.config, arguments.write, arguments.label, arguments.readme, arguments.datasheet)
+            if not arguments.lef:
+                raise MeasureError("no LEF abstract given for the layout tables")
+            write_documents(arguments.config, arguments.write, arguments.label, arguments.readme, arguments.datasheet,
+                            arguments.lef)
         elif arguments.brief:
             print(brief(arguments.config, arguments.values))
         else:
