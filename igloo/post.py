@@ -111,11 +111,12 @@ def function(folder):
     late = time[-1] - SETTLE_CYCLES / measure.F0
     early = late - SETTLE_GAP
     start = measure.last_window(data)
-    output_dbm, _, _ = measure.drive_figures(data, start)
+    output_dbm, _, supply_w = measure.drive_figures(data, start)
     late_dbm = measure.dbm(measure.fundamental(time, measure.voltage(data, "rf_out"), late, SETTLE_CYCLES))
     early_dbm = measure.dbm(measure.fundamental(time, measure.voltage(data, "rf_out"), early, SETTLE_CYCLES))
     spur_dbc, spur_cm_dbv = spurs(data, start)
     emit("pout_dbm", output_dbm)
+    emit("psupply_mw", 1e3 * supply_w)
     emit("settle_db", abs(late_dbm - early_dbm))
     emit("turn_on_ns", 1e9 * envelope_settle(time, measure.voltage(data, "rf_out"), TURN_ON_EDGE, start, time[-1],
                                              TURN_ON_DB))

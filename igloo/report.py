@@ -10,6 +10,52 @@ from igloo import model
 from igloo.measure import MeasureError, worst
 
 CORNERS = ("tt", "ss", "ff")
+PINS = [
+    ("rf_in", "input", "50 ohm single-ended, through a shielded pad and T1. S11 from 2.4 to 2.5 GHz "
+     "{span:s11_hp} (high power) and {span:s11_lp} (low power)", "the driver's gates are shorted to their centre tap"),
+    ("rf_in_ret", "input", "return of T1's primary and the pad's shield, tied on the board to the source's ground",
+     "as enabled"),
+    ("rf_out", "output", "50 ohm single-ended, from T3 and a 0.2 pF pad, returned through vss. S22 from 2.4 to "
+     "2.5 GHz {span:s22_hp} (high power) and {span:s22_lp} (low power)", "no output"),
+    ("en", "input", "CMOS, high enables. The main bias turns on at {span:en_rise} of vdd while en rises and off at "
+     "{span:en_fall} while it falls. rf_out is within 1 dB of its final amplitude {span:turn_on} after en rises "
+     "(high power, 3 dBm)", "low"),
+    ("mode", "input", "CMOS, high selects high power. The auxiliary bias turns on at {span:mode_rise} of vdd and "
+     "off at {span:mode_fall}. rf_out is within 0.1 dB of its new amplitude {span:mode_up} after mode rises and "
+     "{span:mode_down} after it falls (6 dBm, 1.65 V)", "no effect"),
+    ("iref", "input", "20 uA from an external reference, sunk by a diode-connected nfet at {span:iref_on}. The rows "
+     "are held at 20 uA only", "{figure:disabled/tt_temp_27_vdd_1.65/iref_off_v} V, still sinking "
+     "{figure:disabled/tt_temp_27_vdd_1.65/iref_off_ua} uA (tt, 1.65 V, 27 C)"),
+    ("vdd", "supply", "1.35 to 1.65 V. Low-power idle {figure:quiescent/tt/iq_ma} mA and high-power mode at 3 dBm "
+     "{figure:function/tt/psupply_mw} mW (tt, 1.5 V, 27 C). Decoupled on chip, reached through 1 nH and "
+     "0.1 ohm of bond wire", "{span:ioff_corners} over every corner, supply and temperature"),
+    ("vss", "ground", "chip ground, down-bonded (0.1 nH and 0.05 ohm in the benches)", "as enabled"),
+]
+POINTS = [
+    ("drive_hp", "ss_temp_85_vdd_1.35", "pout_dbm", "output, high power, 3 dBm"),
+    ("drive_hp", "ss_temp_85_vdd_1.35", "pae_pct", "PAE"),
+    ("drive_hp", "ss_temp_85_vdd_1.35", "psupply_mw", "supply power"),
+    ("drive_hp", "ss_temp_85_vdd_1.35", "ipeak_ma", "peak current into a cascode drain node"),
+    ("drive_hp", "ss_temp_85_vdd_1.35", "vds_main_v", "voltage across the main pair at that peak"),
+    ("drive_hp", "ss_temp_85_vdd_1.35", "vds_cascode_v", "voltage across the cascode at that peak"),
+    ("drive_hp", "ss_temp_85_vdd_1.35", "vgs_cascode_v", "cascode gate to source at that peak"),
+    ("drive_hp", "ss_temp_-40_vdd_1.35", "pout_dbm", "output, high power, 3 dBm"),
+    ("drive_hp", "ss_temp_-40_vdd_1.35", "ipeak_ma", "peak current into a cascode drain node"),
+    ("drive_hp", "ss_temp_-40_vdd_1.35", "vds_main_v", "voltage across the main pair at that peak"),
+    ("drive_hp", "ss_temp_-40_vdd_1.35", "vds_cascode_v", "voltage across the cascode at that peak"),
+    ("quiescent", "tt", "iq_ma", "supply current, low power, no drive, 1.5 V, 27 C"),
+    ("quiescent", "tt", "pq_mw", "supply power, same point"),
+    ("quiescent", "tt", "i_main_lp_ma", "main pair, both sides"),
+    ("quiescent", "tt", "i_driver_lp_ma", "driver pair"),
+    ("quiescent", "tt", "i_main_hp_ma", "main and auxiliary pairs in high-power mode"),
+    ("tracking", "tt", "main_change_pct", "main pair's idle change from 1.35 to 1.65 V, 27 C"),
+    ("tracking", "tt", "driver_change_pct", "driver pair's idle change, same"),
+    ("function", "tt", "pout_dbm", "output from the enable edge, high power, 3 dBm, 1.5 V, 27 C"),
+    ("function", "tt", "psupply_mw", "supply power, same point"),
+    ("peak", "ff_temp_-40_vdd_1.65", "vgate_driver_v", "half the driver's differential gate swing, 6 dBm"),
+    ("peak", "ff_temp_-40_vdd_1.65", "vgs_driver", "driver gate to source, every state"),
+    ("cmz", "tt", "zcm_driver_hp_ohm", "common-mode impedance of a driver drain at 4.8 GHz"),
+]
 MODE_NAMES = {"hp": "high-power", "lp": "low-power"}
 
 
@@ -243,6 +289,57 @@ def layout_tables(lef_paths):
                         simple_table(["Cell", "Pin", "Layer", "x (um)", "y (um)"], pins)])
 
 
+def point_figure(run, bench, point, name):
+    """A figure that a bench printed at one point of a run, from its post-processing log or, failing that, its run log."""
+    folder = Path(run) / "spec" / bench / point
+    for log in ("post.log", "run.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            found = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+            if found and found.group(1) == name:
+                try:
+                    return float(found.group(2))
+                except ValueError as error:
+                    raise MeasureError(f"unparsed {name} in {path}") from error
+    raise MeasureError(f"no figure {name} at {bench} {point} in {folder}")
+
+
+def fill(template, run, measured, specs):
+    """A text with {span:ROW}, {worst:ROW} and {figure:BENCH/POINT/NAME} replaced by the run's figures."""
+    def replace(match):
+        kind, key = match.group(1), match.group(2)
+        if kind == "figure":
+            bench, point, name = key.split("/")
+            return number(point_figure(run, bench, point, name))
+        spec = specs[key]
+        if key not in measured:
+            raise MeasureError(f"the run has no row {key}")
+        unit = spec.get("unit", "")
+        if kind == "worst":
+            value, where = worst_point(measured, key, spec)
+            return f"{number(value)} {unit}".strip() + f" ({where})"
+        found = [value for _, value in measured[key]]
+        text = number(found[0]) if len(found) == 1 else f"{number(min(found))} to {number(max(found))}"
+        return f"{text} {unit}".strip()
+    return re.sub(r"\{(span|worst|figure):([^}]+)\}", replace, template)
+
+
+def pin_table(config, run):
+    measured = values(Path(run) / "spec" / "values.csv")
+    specs = {spec["name"]: spec for spec in rows(config)}
+    body = [[pin, direction, fill(text, run, measured, specs), fill(disabled, run, measured, specs)]
+            for pin, direction, text, disabled in PINS]
+    return simple_table(["Pin", "Direction", "Levels, range and load", "While disabled"], body)
+
+
+def points_table(run):
+    body = [[f"{bench} at {point}", name, number(point_figure(run, bench, point, name)), meaning]
+            for bench, point, name, meaning in POINTS]
+    return simple_table(["Bench and point", "Figure", "Value", "Meaning"], body)
+
+
 def replace_block(path, name, text, comment):
     """Put text between a document's begin and end markers of name."""
     begin, end = comment(f"{name}: written by python3 -m igloo.report, not edited by hand"), comment(f"end of {name}")
@@ -267,6 +364,8 @@ def write_documents(config, run, label, readme, datasheet, lef_paths):
     replace_block(readme, "results", f"{heading}\n\n{readme_table(config, values_csv)}", markdown_comment)
     replace_block(datasheet, "results", f"{heading}\n\n{datasheet_table(config, values_csv)}", rst_comment)
     replace_block(datasheet, "model", f"{heading}\n\n{model_tables(run)}", rst_comment)
+    replace_block(datasheet, "pins", f"{heading}\n\n{pin_table(config, run)}", rst_comment)
+    replace_block(datasheet, "points", f"{heading}\n\n{points_table(run)}", rst_comment)
     replace_block(datasheet, "layout", f"From the LEF abstracts that Magic wrote in the same build.\n\n"
                                       f"{layout_tables(lef_paths)}", rst_comment)
 

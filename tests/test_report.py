@@ -150,3 +150,17 @@ def test_lef_without_size_or_with_a_garbled_number_fails(tmp_path):
     for name in ("no_size.lef", "garbled.lef"):
         with pytest.raises(MeasureError):
             report.lef_pins(tmp_path / name)
+
+
+def test_fill_takes_spans_worsts_and_point_figures(tmp_path):
+    point = tmp_path / "spec" / "quiescent" / "tt"
+    point.mkdir(parents=True)
+    (point / "post.log").write_text("iq_ma = 19.31\npq_mw = 28.97\n")
+    measured = {"vpeak": [("ff", 1.8), ("tt", 1.7)], "pout": [("ss", 15.0), ("tt", 17.0)]}
+    specs = {"vpeak": {"name": "vpeak", "max": 1.95, "unit": "V"}, "pout": {"name": "pout", "min": 14, "unit": "dBm"}}
+    text = report.fill("{span:vpeak}; {worst:pout}; {figure:quiescent/tt/pq_mw} mW", tmp_path, measured, specs)
+    assert text == "1.700 to 1.800 V; 15.000 dBm (ss); 28.970 mW"
+    with pytest.raises(MeasureError):
+        report.fill("{figure:quiescent/tt/nothing}", tmp_path, measured, specs)
+    with pytest.raises(MeasureError):
+        report.fill("{figure:quiescent/ss/iq_ma}", tmp_path, measured, specs)
