@@ -193,3 +193,23 @@ proc pad {box size} {
     set half [expr {$size / 2.0}]
     return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
 }
+
+# a resistor drawn across, centred at x y, with its ends to the left and right
+# Returns its half sizes and the boxes of the left and right terminals.
+proc across {name kind x y} {
+    global resistor
+    lassign $resistor($kind) cell w l
+    box values 0 0 0 0
+    magic::gencell sky130::$cell $name w $w l $l lmin [expr {min($l, 0.5)}]
+    select cell $name
+    clockwise 90
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[um $x] - ($x2 - $x1) / 2}] [expr {[um $y] - ($y2 - $y1) / 2}]
+    select clear
+    set terminals {}
+    foreach sign {-1 1} {
+        lappend terminals [list [expr {$x + $sign * ($l / 2.0 + ($sign < 0 ? 1.95 : 0.15))}] [expr {$y - $w / 2.0 + 0.1}] \
+            [expr {$x + $sign * ($l / 2.0 + ($sign < 0 ? 0.15 : 1.95))}] [expr {$y + $w / 2.0 - 0.1}]]
+    }
+    return [concat [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]] $terminals]
+}

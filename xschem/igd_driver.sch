@@ -249,18 +249,4 @@ C {devices/lab_pin.sym} 1920 630 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l81 lab=vss}
 T {2 um, releases the short once the bias is ready. bias_ready is held low while en is low, so no series device on en is needed,
 and a stack of two left a node that the disable edge pulled below vss} 1940 720 0 0 0.2 0.2 {}
-T {wire loads} 260 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 900 0 0 {name=C8 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l62 lab=gp}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l63 lab=vss}
-C {devices/capa.sym} 500 900 0 0 {name=C9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 870 0 0 {name=l64 lab=gn}
-C {devices/lab_pin.sym} 500 930 0 0 {name=l65 lab=vss}
-C {devices/capa.sym} 700 900 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 870 0 0 {name=l66 lab=dp}
-C {devices/lab_pin.sym} 700 930 0 0 {name=l67 lab=vss}
-C {devices/capa.sym} 900 900 0 0 {name=C11 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 870 0 0 {name=l68 lab=dn}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l69 lab=vss}
-T {wire-load estimates, 20 fF a net for the runs from the balun and to the interstage} 260 970 0 0 0.2 0.2 {}
 T {RF devices are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout} 0 -250 0 0 0.2 0.2 {}
