@@ -21,6 +21,13 @@ set mim(drain)              3.95
 set mim(hold)               22
 set mim(bank)               30
 
+# A driver side peaks near 25 mA of drain current (ff, 6 dBm), so its drain and source paths are
+# sized for 30 mA at the kit's rms limits at 90 C that igd_core.tcl uses, 6.1 mA/um on met1 and
+# met2 and 14.9 mA/um on met3 and met4: the straps keep 2 um of met3 and are tapped every 3.2 um,
+# the columns give a side 7.2 um of met4 to its drain bus and 4.8 um to vss, the drain buses are
+# 3 um of met4 and the exits 4 um of met4 under met5, and the vss bus, which carries both sides,
+# 4 um of met4. R3 carries both drains' mean current on 2 um met1 bars stacked up to met5.
+
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 begin_cell igd_driver
 
@@ -98,7 +105,7 @@ foreach side {p n} sign {1 -1} {
 set edge 36.3
 rect metal4 [expr {-$edge}] $vss_bus_bottom $edge $vss_bus_top
 
-# gate lines, and trunks from their inner ends down to the gate shunt and the switches
+# gate lines from the inner risers out to the side edges
 foreach sign {1 -1} {
     rect metal3 [expr {$sign * $inner_riser}] [expr {$gate_y - 0.4}] [expr {$sign * $edge}] [expr {$gate_y + 0.4}]
 }
@@ -234,7 +241,6 @@ rect metal5 -4.0 [expr {$vb_y - 0.8}] [expr {$x2}] [expr {$vb_y + 0.8}]
 rect metal5 -4.0 [expr {$vb_y - 0.8}] -2.4 $gate_y
 rect metal3 [expr {-$edge}] [expr {$vb_y - 0.5}] $x2 [expr {$vb_y + 0.5}]
 label_at vb_drv metal3 [expr {-$edge}] [expr {$vb_y - 0.5}] [expr {1.0 - $edge}] [expr {$vb_y + 0.5}]
-label_at ib_drv metal4 [expr {$cfirst}] $ib_bus_bottom [expr {$cfirst + 1.0}] $ib_bus_top
 
 # the gate-short logic beside its 1 pF hold MIM, whose bottom plate is on vdd
 # Pull-ups M9 and M5 share a vdd strap bar and a short_gate collector above the row. The inverter
