@@ -621,3 +621,25 @@ res_high_po across T1's primary as well (T1 3.95 and 11.98 nH, gate tuning about
 sparam --corner tt,ss,ff --samples 0`` gave a worst S11 of -10.98 dB, flat_hp 2.83 dB, flat_lp
 2.78 dB, gain_lp 14.50 dB and a least K of 4.75 at lgnd = 0.3 nH, and the peak bench gave a driver
 gate swing of 0.691 V at ff, 1.65 V, -40 C.
+
+Flatness lost when the driver was drawn
+---------------------------------------
+
+With igd_driver drawn and extracted, ``signoff sim signoff/igloo_drive.toml sparam --corner
+tt,ss,ff --at lgnd=0.1n --samples 0`` gave flat_hp = 3.23 dB at ss, 1.35 V, -40 C against the 3 dB
+row, where the CI run with the driver's schematic and its 20 fF wire-load estimates gave 2.83 dB.
+Magic's extraction puts about 74 fF of wiring on each gate and 56 fF on each drain, so T1's
+secondary and T2's primary resonate lower. S21 at that point rose by 0.86 dB at 2.2 GHz, 0.72 dB at
+its peak, which moved from 2.38 to 2.36 GHz, and only 0.30 dB at 2.7 GHz. Gain rose about 0.75 dB
+and S11 improved by about 2 dB at every corner.
+
+Three attempts were recorded on copies of the extracted driver with the same bench. Smaller tuning
+MIMs alone (gate tuning from 8.55 to 7.6 or 8.0 um, drain tuning from 3.95 to 3.4 or 3.0 um) brought
+flat_hp at ss, -40 C to 2.99 to 3.14 dB, and the gate tuning cost S11 up to 1.7 dB. A shorter drain
+shunt alone (2.2 or 2.0 um instead of 2.45 um) gave 3.01 to 3.11 dB. A grid of both at ss, 1.35 V,
+-40 C then gave 2.65 to 2.87 dB, and the full sweep of the three best chose the gate tuning at 8 um,
+the drain tuning at 2.5 um and the drain shunt at 2.2 um, which spends the extra gain on flatness
+and keeps the gain margin where it was. Redrawn with those sizes, the same sweep gives flat_hp
+2.82 dB (ss, 1.35 V, -40 C), flat_lp 2.72 dB (ff, 1.65 V, -40 C), gain_lp 14.51 dB (ff, 1.35 V, 85 C)
+and a worst S11 of -11.55 dB (ss, 1.65 V, 85 C), with igd_core and igd_driver extracted and the
+other two cells from their schematics.

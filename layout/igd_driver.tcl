@@ -9,15 +9,15 @@ set single(invert_up)       {sky130_fd_pr__pfet_01v8 1}
 set single(invert_down)     {sky130_fd_pr__nfet_01v8 0.5}
 set single(release)         {sky130_fd_pr__nfet_01v8 2}
 set resistor(gate_shunt)    {sky130_fd_pr__res_high_po_1p41 1.41 4.28}
-set resistor(drain_shunt)   {sky130_fd_pr__res_high_po_5p73 5.73 2.45}
+set resistor(drain_shunt)   {sky130_fd_pr__res_high_po_5p73 5.73 2.2}
 set resistor(ct_feed)       {sky130_fd_pr__res_high_po_0p69 0.69 3.2}
 set resistor(ct_damp)       {sky130_fd_pr__res_generic_po 1 1}
 set resistor(release)       {sky130_fd_pr__res_high_po_0p35 0.35 5.5}
 set resistor(feed)          {sky130_fd_pr__res_high_po_5p73 5.73 5 7}
 set resistor(feed_damp)     {sky130_fd_pr__res_generic_po 2 1}
 set mim(cross)              4.15
-set mim(gate)               8.55
-set mim(drain)              3.95
+set mim(gate)               8
+set mim(drain)              2.5
 set mim(hold)               22
 set mim(bank)               30
 

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=outp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=cascode_gate}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=source_p}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
-T {1600 x 5 um, carries the 100 mA peak a side at ss, 1.35 V, -40 C with its gate at vdd} 340 -100 0 0 0.2 0.2 {}
+T {carries the 100 mA peak a side at ss, 1.35 V, -40 C with its gate at vdd} 340 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mcascode_n L=0.5 W=5 nf=1 mult=1600
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -44,7 +44,6 @@ C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=cascode_gate}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l7 lab=source_n}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
-T {as the other half} 740 -100 0 0 0.2 0.2 {}
 T {main pair} 280 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mmain_p L=0.15 W=4 nf=1 mult=225
 ad="'W * 0.145'"
@@ -60,7 +59,7 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l9 lab=source_p}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l10 lab=gp}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l12 lab=vss}
-T {225 x 4 um, 6.3 mA idle at tt, class AB, wide enough to stay out of deep triode at the current peak} 340 200 0 0 0.2 0.2 {}
+T {6.3 mA idle at tt, class AB, wide enough to stay out of deep triode at the current peak} 340 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=Mmain_n L=0.15 W=4 nf=1 mult=225
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -75,7 +74,6 @@ C {devices/lab_pin.sym} 720 270 0 0 {name=l13 lab=source_n}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l14 lab=gn}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l16 lab=vss}
-T {as the other half} 740 200 0 0 0.2 0.2 {}
 T {auxiliary pair} 280 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=Maux_p L=0.15 W=5 nf=1 mult=108
 ad="'W * 0.145'"
@@ -91,7 +89,7 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l17 lab=source_p}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l18 lab=aux_gate_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l20 lab=vss}
-T {540 um, 108 x 5 um, class C, the load-pull optimum at ss, 1.35 V, 85 C (doc/load_pull.rst)} 340 500 0 0 0.2 0.2 {}
+T {class C, the load-pull optimum at ss, 1.35 V, 85 C (doc/load_pull.rst)} 340 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=Maux_n L=0.15 W=5 nf=1 mult=108
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -106,7 +104,6 @@ C {devices/lab_pin.sym} 720 570 0 0 {name=l21 lab=source_n}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l22 lab=aux_gate_n}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l24 lab=vss}
-T {as the other half} 740 500 0 0 0.2 0.2 {}
 T {auxiliary gate coupling and bias} 1000 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=Ccoupling_p model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l25 lab=aux_gate_p}
@@ -115,7 +112,6 @@ T {1.8 pF, about twice the auxiliary gate, small enough to charge quickly from v
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=Ccoupling_n model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l27 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l28 lab=gn}
-T {as the other side} 1320 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=Raux_p W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l29 lab=vb_aux}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l30 lab=aux_gate_p}
@@ -125,7 +121,6 @@ C {sky130_fd_pr/res_high_po.sym} 1900 600 0 0 {name=Raux_n W=1.41 L=8 model=res_
 C {devices/lab_pin.sym} 1900 570 0 0 {name=l32 lab=vb_aux}
 C {devices/lab_pin.sym} 1900 630 0 0 {name=l33 lab=aux_gate_n}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l34 lab=vss}
-T {as the other side} 1920 500 0 0 0.2 0.2 {}
 T {replicas and centre tap feed} 1000 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=Mreplica_main L=0.15 W=4 nf=1 mult=12
 ad="'W * 0.145'"
@@ -141,7 +136,7 @@ C {devices/lab_pin.sym} 1020 270 0 0 {name=l35 lab=replica_drain}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l36 lab=vb_main}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=vss}
-T {12 x 4 um, 1:18.75 of a main device, about 330 uA at tt} 1040 200 0 0 0.2 0.2 {}
+T {1:18.75 of a main device, about 330 uA at tt} 1040 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=Mreplica_aux L=0.15 W=5 nf=1 mult=10
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -156,7 +151,7 @@ C {devices/lab_pin.sym} 1320 270 0 0 {name=l39 lab=vb_aux}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l40 lab=vb_aux}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l42 lab=vss}
-T {10 x 5 um, 40 uA is sub-threshold, so the auxiliary pair idles off, and 40 uA charges the coupling in tens of ns} 1340 200 0 0 0.2 0.2 {}
+T {40 uA is sub-threshold, so the auxiliary pair idles off, and 40 uA charges the coupling in tens of ns} 1340 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=Rmain_feed W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l43 lab=vb_main}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l44 lab=ct_main}
@@ -184,7 +179,7 @@ C {devices/lab_pin.sym} 2520 270 0 0 {name=l63 lab=ib_main}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l64 lab=cascode_gate}
 C {devices/lab_pin.sym} 2520 330 0 0 {name=l65 lab=replica_drain}
 C {devices/lab_pin.sym} 2520 300 0 0 {name=l66 lab=vss}
-T {90 x 5 um on cascode_gate, the main cascode's finger at about its current density, so that the replica drain sits at the main drains at any supply} 2540 200 0 0 0.2 0.2 {}
+T {on cascode_gate, the main cascode's finger at about its current density, so that the replica drain sits at the main drains at any supply} 2540 200 0 0 0.2 0.2 {}
 T {cascode gate feed and bypass} 1000 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rcascode_feed W=5.73 L=1.52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l50 lab=vdd}

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=dp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
-T {34 x 4.5 um, about 2.7 mA at 0.8 V gate; the gain at 1.35 V and 85 C needs this width once T1's step-up is cut to 1.2} 240 60 0 0 0.2 0.2 {}
+T {about 2.7 mA at 0.8 V gate; the gain at 1.35 V and 85 C needs this width once T1's step-up is cut to 1.2} 240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=4.5 nf=1 mult=34
 ad="'W * 0.145'"
 pd="'W + 0.29'"
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
-T {as M1, its own instance for mismatch} 540 60 0 0 0.2 0.2 {}
+T {its own instance for mismatch} 540 60 0 0 0.2 0.2 {}
 T {bias} 860 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=18 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l9 lab=replica_drain}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vb_drv}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
-T {four 4.5 um fingers, 1:8.5 of a driver device, about 210 uA at tt} 840 60 0 0 0.2 0.2 {}
+T {1:8.5 of a driver device, about 210 uA at tt} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=0.69 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=vb_drv}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=ct_drv}
@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 2220 -30 0 0 {name=l190 lab=ib_drv}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l191 lab=vdd}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l192 lab=replica_drain}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l193 lab=vss}
-T {48 x 5 um, thick oxide with its gate on vdd, so that the replica drain moves with the supply as the driver drains do} 2240 -10 0 0 0.2 0.2 {}
+T {thick oxide with its gate on vdd, so that the replica drain moves with the supply as the driver drains do} 2240 -10 0 0 0.2 0.2 {}
 T {drain feed} 260 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l21 lab=vd_drv}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=vss}
-T {7 x 356 ohm in parallel; the drop grows with the class AB current, so at 1.65 V and 6 dBm the drains clip before the main gates reach 1.95 V} 330 290 0 0 0.2 0.2 {}
+T {the drop grows with the class AB current, so at 1.65 V and 6 dBm the drains clip before the main gates reach 1.95 V} 330 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 300 0 0 {name=R4 W=2 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l23 lab=vd_drv}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l24 lab=vd_bypass}
@@ -113,25 +113,24 @@ T {37 fF, the driver's gate-drain capacitance} 930 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.15 L=4.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l29 lab=dn}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l30 lab=gp}
-T {as C3} 1130 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C5 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l32 lab=gn}
-T {about 150 fF across the secondary, tunes T1 with its primary shunt so that the gate swing rises across the band against the interstage's fall at ss} 1330 290 0 0 0.2 0.2 {}
+T {about 130 fF across the secondary, with the drawn gate wiring tunes T1 so that the gate swing rises across the band against the interstage's fall at ss} 1330 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R5 W=1.41 L=4.28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l33 lab=gp}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l35 lab=vss}
 T {1.26 kohm, with the primary shunt takes the drive that T1 used to reflect, so the gate swing at 6 dBm is 0.69 V at ff, 1.65 V, -40 C} 1530 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=3.95 L=3.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l36 lab=dp}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l37 lab=dn}
-T {34 fF, trims the primary, little MIM} 1730 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=2.45 model=res_high_po spiceprefix=X mult=1}
+T {about 15 fF, trims the primary, since the drawn drain wiring carries most of its tuning} 1730 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R6 W=5.73 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l38 lab=dp}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l39 lab=dn}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l40 lab=vss}
-T {212 ohm, lowers the interstage Q so that ss stays within the flatness row with the input matched} 1930 290 0 0 0.2 0.2 {}
+T {about 200 ohm, lowers the interstage Q so that ss stays within the flatness row with the input matched} 1930 290 0 0 0.2 0.2 {}
 T {gate short} 260 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M4 L=0.15 W=5 nf=1 mult=24
 ad="'W * 0.145'"
@@ -147,7 +146,7 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l41 lab=gp}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l42 lab=short_gate}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=ct_drv}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l44 lab=vss}
-T {24 x 5 um, about 7 ohm to the bypassed tap, against the lower-impedance T1 secondary} 240 660 0 0 0.2 0.2 {}
+T {about 7 ohm to the bypassed tap, against the lower-impedance T1 secondary} 240 660 0 0 0.2 0.2 {}
 T {each gate is shorted to the centre tap, not to the other gate, so that an open switch sees one side's swing} 240 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M8 L=0.15 W=5 nf=1 mult=24
 ad="'W * 0.145'"
@@ -163,7 +162,6 @@ C {devices/lab_pin.sym} 460 570 0 0 {name=l70 lab=gn}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l71 lab=short_gate}
 C {devices/lab_pin.sym} 460 630 0 0 {name=l72 lab=ct_drv}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l73 lab=vss}
-T {as M4} 400 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M5 L=0.15 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -178,7 +176,7 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l46 lab=en_inverted}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l47 lab=short_gate}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l48 lab=vdd}
-T {16 um, closes the short within a nanosecond of the disable edge} 540 660 0 0 0.2 0.2 {}
+T {closes the short within a nanosecond of the disable edge} 540 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R7 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l49 lab=short_gate}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l50 lab=release}
@@ -202,7 +200,7 @@ C {devices/lab_pin.sym} 1320 570 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l55 lab=en_b}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l56 lab=en_inverted}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l57 lab=vdd}
-T {1 um, drives the pull-up gate only} 1240 660 0 0 0.2 0.2 {}
+T {drives the pull-up gate only} 1240 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -217,7 +215,7 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=l58 lab=en_inverted}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l59 lab=en_b}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l61 lab=vss}
-T {0.5 um, inverter pull-down} 1440 660 0 0 0.2 0.2 {}
+T {inverter pull-down} 1440 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -232,7 +230,7 @@ C {devices/lab_pin.sym} 1720 570 0 0 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l75 lab=bias_ready}
 C {devices/lab_pin.sym} 1720 630 0 0 {name=l76 lab=short_gate}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l77 lab=vdd}
-T {4 um, holds the short closed until igd_bias reports vb_drv near its final value, at power-up too} 1640 660 0 0 0.2 0.2 {}
+T {holds the short closed until igd_bias reports vb_drv near its final value, at power-up too} 1640 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -247,6 +245,6 @@ C {devices/lab_pin.sym} 1920 570 0 0 {name=l78 lab=release}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l79 lab=bias_ready}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l81 lab=vss}
-T {2 um, releases the short once the bias is ready. bias_ready is held low while en is low, so no series device on en is needed,
+T {releases the short once the bias is ready. bias_ready is held low while en is low, so no series device on en is needed,
 and a stack of two left a node that the disable edge pulled below vss} 1940 720 0 0 0.2 0.2 {}
 T {RF devices are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout} 0 -250 0 0 0.2 0.2 {}
