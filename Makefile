@@ -31,12 +31,14 @@ build/symbols/%.sym: xschem/%.sch
 	awk -f $$(dirname $$(command -v xschem))/../share/xschem/make_sym.awk build/symbols/$*.sch > /dev/null
 	@grep -q '^K {type=subcircuit' $@ || { echo "no subcircuit symbol in $@"; exit 1; }
 
-# schematic copies under other names, so that no layout replaces them, with the drawn core's wire loads
-build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice spice/igd_core_wires.spice
+# schematic copies under other names, so that no layout replaces them, with the drawn cells' wire loads
+WIRES := $(wildcard spice/*_wires.spice)
+build/sch/igloo_drive_sch.spice: $(NETLISTS) spice/igloo_drive.spice $(WIRES)
 	@mkdir -p build/sch
 	cat $(NETLISTS) spice/igloo_drive.spice | sed -E 's/\<(igd_driver|igd_core|igd_bias|igd_enable|igloo_drive)\>/\1_sch/g' \
-	  | awk -v wires=spice/igd_core_wires.spice '/^\.subckt igd_core_sch /{core=1} /^\.ends/ && core {while ((getline line < wires) > 0) print line; core=0} {print}' > $@
-	@test $$(grep -c '^cwire_' $@) -eq $$(grep -c '^cwire_' spice/igd_core_wires.spice) || { echo "wire loads not placed in igd_core_sch"; exit 1; }
+	  | awk '/^\.subckt [a-z_]+_sch /{wires="spice/" substr($$2, 1, length($$2) - 4) "_wires.spice"} \
+	    /^\.ends/ && wires {while ((getline line < wires) > 0) print line; wires=""} {print}' > $@
+	@test $$(grep -c '^cwire_' $@) -eq $$(cat /dev/null $(WIRES) | grep -c '^cwire_') || { echo "wire loads not placed in $@"; exit 1; }
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
