@@ -193,3 +193,149 @@ proc pad {box size} {
     set half [expr {$size / 2.0}]
     return [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
 }
+
+# small devices on rails and met3 tracks, for the bias and enable cells
+
+# Magic wants each metal to run on past a via at two opposite sides, so both metals are carried
+# 0.06 um past it along the stub or bar that it sits on.
+proc via {layer x1 y1 x2 y2 {along y}} {
+    set below [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
+    set above [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    set dx [expr {$along eq "x" ? 0.06 : 0}]
+    set dy [expr {$along eq "y" ? 0.06 : 0}]
+    foreach metal [list $below $above] {
+        rect $metal [expr {$xa - $dx}] [expr {$ya - $dy}] [expr {$xb + $dx}] [expr {$yb + $dy}]
+    }
+    rect $layer $xa $ya $xb $yb
+}
+
+proc finger_pitch {cell l} {
+    global finger_pitches
+    if {![info exists finger_pitches($cell,$l)]} {
+        set finger_pitches($cell,$l) [expr {[lindex [ring_half $cell 1 $l 4] 0] - [lindex [ring_half $cell 1 $l 2] 0]}]
+    }
+    return $finger_pitches($cell,$l)
+}
+
+# met3 tracks from y upward, 0.8 um apart, one for each net, returned as a dict of heights
+proc channel {nets y x1 x2} {
+    set heights {}
+    foreach net $nets {
+        rect metal3 $x1 [expr {$y - 0.23}] $x2 [expr {$y + 0.23}]
+        dict set heights $net $y
+        set y [expr {$y + 0.8}]
+    }
+    return $heights
+}
+
+# a met2 stub from y_from to a track, with its via2
+proc drop {x y_from y_track} {
+    set end [expr {$y_track > $y_from ? $y_track + 0.14 : $y_track - 0.14}]
+    rect metal2 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] $end
+    via via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
+}
+
+# a source or drain stripe carried to a track
+proc stripe_to {x y h y_track} {
+    via via1 [expr {$x - 0.13}] [expr {$y - $h + 0.06}] [expr {$x + 0.13}] [expr {$y + $h - 0.06}]
+    drop $x $y $y_track
+}
+
+# a source stripe tied to the ring below it, whose met1 is the row's rail
+proc tie {x y h hy} {
+    via via1 [expr {$x - 0.13}] [expr {$y - $h + 0.06}] [expr {$x + 0.13}] [expr {$y + $h - 0.06}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - $hy - 0.19}] [expr {$x + 0.13}] $y
+    via via1 [expr {$x - 0.13}] [expr {$y - $hy - 0.13}] [expr {$x + 0.13}] [expr {$y - $hy + 0.13}]
+}
+
+# met4 from y1 to y2 with a via3 onto each track it names
+proc column {x y1 y2 tracks} {
+    rect metal4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
+    foreach y $tracks {
+        via via3 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+    }
+}
+
+# a kit transistor whose ring sits on a met1 rail at y = rail, with gate bars above and below
+# joined by met2 risers beyond the ring, from x = left on; returns its centre, half sizes,
+# stripes, risers and outer edges
+proc device {name cell w l fingers left rail} {
+    set p [finger_pitch $cell $l]
+    lassign [half_size $cell w $w l $l nf $fingers] hx hy
+    set reach [expr {$hx + 0.9}]
+    set x [expr {$left + $reach + 0.05}]
+    set y [expr {$rail + $hy}]
+    place $name $cell $x $y w $w l $l nf $fingers viagb 100
+    set h [expr {$w / 2.0}]
+    foreach sign {1 -1} {
+        rect metal1 [expr {$x - $reach - 0.05}] [expr {$y + $sign * ($h + 0.16)}] \
+            [expr {$x + $reach + 0.05}] [expr {$y + $sign * ($h + 0.39)}]
+        foreach end {1 -1} {
+            set outer [expr {$x + $end * $reach}]
+            set inner [expr {$x + $end * ($reach - 0.4)}]
+            via via1 $inner [expr {$y + $sign * ($h + 0.145)}] $outer [expr {$y + $sign * ($h + 0.405)}]
+            rect metal2 $inner [expr {$y - $h - 0.45}] $outer [expr {$y + $h + 0.45}]
+        }
+    }
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set stripes {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend stripes [expr {$first + $i * $p}]
+    }
+    return [dict create x $x y $y h $h hx $hx hy $hy stripes $stripes \
+        risers [list [expr {$x - $reach + 0.2}] [expr {$x + $reach - 0.2}]] \
+        edges [list [expr {$x - $reach - 0.05}] [expr {$x + $reach + 0.05}]]]
+}
+
+proc device_stripe {device index y_track} {
+    stripe_to [lindex [dict get $device stripes] $index] [dict get $device y] [dict get $device h] $y_track
+}
+
+proc device_tie {device index} {
+    tie [lindex [dict get $device stripes] $index] [dict get $device y] [dict get $device h] [dict get $device hy]
+}
+
+proc device_gate {device side y_track} {
+    drop [lindex [dict get $device risers] [expr {$side eq "left" ? 0 : 1}]] [dict get $device y] $y_track
+}
+
+# a row of two-finger units that share their sources, with a dummy finger at each end
+# Each unit's middle stripe is its drain. The sources and both dummies go to the ring below, each
+# dummy's gate through its own lower contact, and the gate bar over the units leaves upward over
+# the sources next to the end units, where no drain rises.
+proc unit_row {name cell w l units left rail} {
+    set fingers [expr {2 * $units + 2}]
+    set p [finger_pitch $cell $l]
+    lassign [half_size $cell w $w l $l nf $fingers] hx hy
+    set x [expr {$left + $hx}]
+    set y [expr {$rail + $hy}]
+    place $name $cell $x $y w $w l $l nf $fingers viagb 100
+    set h [expr {$w / 2.0}]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set last [expr {$first + $fingers * $p}]
+    set drains {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$first + $i * $p}]
+        if {$i % 2 == 0 && $i > 0 && $i < $fingers} {
+            lappend drains $xs
+        } else {
+            tie $xs $y $h $hy
+        }
+    }
+    foreach xs [list $first $last] sign {1 -1} {
+        set xg [expr {$xs + $sign * ($p / 2.0 + 0.1)}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y - $h - 0.39}] [expr {$xs + 0.115}] [expr {$y - $h}]
+        rect metal1 [expr {$xs - $sign * 0.115}] [expr {$y - $h - 0.39}] $xg [expr {$y - $h - 0.16}]
+    }
+    rect metal1 [expr {$first + $p + 0.1}] [expr {$y + $h + 0.16}] [expr {$last - $p - 0.1}] [expr {$y + $h + 0.39}]
+    set gates [list [expr {$first + 3 * $p}] [expr {$last - 3 * $p}]]
+    foreach xg $gates {
+        via via1 [expr {$xg - 0.13}] [expr {$y + $h + 0.145}] [expr {$xg + 0.13}] [expr {$y + $h + 0.405}] x
+    }
+    return [dict create x $x y $y h $h hx $hx hy $hy drains $drains gates $gates gate_y [expr {$y + $h + 0.275}] \
+        edges [list $left [expr {$x + $hx}]]]
+}

@@ -47,4 +47,12 @@ ext2spice cthresh 0
 ext2spice scale off
 ext2spice merge none
 ext2spice -o ${cell}_fingers.spice
+
+# ext2spice breaks a port list longer than 80 characters, and the build reads it as one line
+set handle [open ${cell}_fingers.spice]
+set text [read $handle]
+close $handle
+set handle [open ${cell}_fingers.spice w]
+puts -nonewline $handle [string map [list "\n+" ""] $text]
+close $handle
 quit -noprompt

@@ -155,11 +155,3 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l34 lab=aux_off}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l36 lab=vss}
 T {as M7, on aux_off} 1840 340 0 0 0.2 0.2 {}
-T {wire-load estimates, removed once the layout is extracted} 200 660 0 0 0.3 0.3 {}
-T {about 0.15 fF/um, for routes to the bias switches and the driver} 200 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 800 0 0 {name=Cwire_en_b m=1 value=50f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l900 lab=en_b}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l901 lab=vss}
-C {devices/capa.sym} 300 800 0 0 {name=Cwire_aux_off m=1 value=30f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 300 770 0 0 {name=l902 lab=aux_off}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l903 lab=vss}

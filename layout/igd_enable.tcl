@@ -1,0 +1,104 @@
+# device sizes, um: cell, finger width, length, fingers
+set device(inverter_p) {sky130_fd_pr__pfet_01v8 4 0.15 1}
+set device(inverter_n) {sky130_fd_pr__nfet_01v8 2 0.15 1}
+set device(nand_p)     {sky130_fd_pr__pfet_01v8 2 0.15 1}
+set device(nand_n)     {sky130_fd_pr__nfet_01v8 2 0.15 1}
+set device(pulldown)   {sky130_fd_pr__nfet_01v8 1 0.15 1}
+set mim(nand_stack)    8
+set gap 0.6
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+begin_cell igd_enable
+
+proc row {names kinds left rail} {
+    global device dev gap
+    foreach name $names kind $kinds {
+        lassign $device($kind) cell w l fingers
+        set dev($name) [device $name $cell $w $l $fingers $left $rail]
+        set left [expr {[lindex [dict get $dev($name) edges] 1] + $gap}]
+    }
+    return [expr {$left - $gap}]
+}
+
+proc row_top {names} {
+    global dev
+    set top -1e9
+    foreach name $names {
+        set top [expr {max($top, [dict get $dev($name) y] + [dict get $dev($name) hy])}]
+    }
+    return $top
+}
+
+# nfet row on the vss rail, pfet row on the vdd rail above the tracks
+# The pfet row lands on the upper tracks and the nfet row on the lower ones, so that no two stubs
+# meet, and a met4 link joins the two tracks of a net that both rows use.
+set nfets {m2 m5 m6 m7 m8 m9}
+set pfets {m1 m3 m4}
+set n_right [row $nfets {inverter_n nand_n nand_n pulldown pulldown pulldown} $gap 0]
+set tracks_right [expr {$n_right + 1.0}]
+set lower_y [expr {[row_top $nfets] + 1.0}]
+set lower [channel {en mode en_b aux_off nand_stack vb_drv vb_main vb_aux} $lower_y 0 $tracks_right]
+set upper_y [expr {[dict get $lower vb_aux] + 0.8}]
+set p_rail [expr {$upper_y + 3 * 0.8 + 1.2}]
+set p_right [row $pfets {inverter_p nand_p nand_p} $gap $p_rail]
+set upper [channel {en mode en_b aux_off} $upper_y 0 [expr {$p_right + 0.5}]]
+
+# nfet wiring
+device_tie $dev(m2) 0
+device_stripe $dev(m2) 1 [dict get $lower en_b]
+device_gate $dev(m2) left [dict get $lower en]
+device_stripe $dev(m5) 0 [dict get $lower nand_stack]
+device_stripe $dev(m5) 1 [dict get $lower aux_off]
+device_gate $dev(m5) left [dict get $lower en]
+device_tie $dev(m6) 0
+device_stripe $dev(m6) 1 [dict get $lower nand_stack]
+device_gate $dev(m6) left [dict get $lower mode]
+foreach name {m7 m8 m9} net {vb_drv vb_main vb_aux} gate {en_b en_b aux_off} {
+    device_tie $dev($name) 0
+    device_stripe $dev($name) 1 [dict get $lower $net]
+    device_gate $dev($name) left [dict get $lower $gate]
+}
+
+# pfet wiring, in one well
+foreach name $pfets net {en_b aux_off aux_off} gate {en en mode} {
+    device_tie $dev($name) 0
+    device_stripe $dev($name) 1 [dict get $upper $net]
+    device_gate $dev($name) left [dict get $upper $gate]
+}
+set first [lindex $pfets 0]
+set last [lindex $pfets end]
+rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] [expr {$p_rail - 0.265}] \
+    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[row_top $pfets] + 0.265}]
+
+# links between the upper and lower tracks
+set x 1.0
+foreach net {en mode en_b aux_off} {
+    column $x [expr {[dict get $lower $net] - 0.3}] [expr {[dict get $upper $net] + 0.3}] \
+        [list [dict get $lower $net] [dict get $upper $net]]
+    set x [expr {$x + 1.4}]
+}
+
+# nand_stack MIM beside the pfet row and clear of the upper tracks, its top plate down to its
+# track on met4 and its bottom plate down to the vss rail, beyond the nfet row, through its own
+# met4 edge
+set plate_half [expr {$mim(nand_stack) / 2.0 + 0.93}]
+set mim_x [expr {max($p_right + 2.0 + $plate_half, $n_right + 1.0 - $plate_half)}]
+set mim_y [expr {$p_rail - 0.4 + $mim(nand_stack) / 2.0 + 0.2}]
+place nand_stack sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y w $mim(nand_stack) l $mim(nand_stack)
+set y [dict get $lower nand_stack]
+column [expr {$mim_x - 3.0}] [expr {$y - 0.3}] $mim_y [list $y]
+set edge [expr {$mim_x + $plate_half - 0.26}]
+rect metal4 [expr {$edge - 0.4}] -0.25 [expr {$edge + 0.24}] [expr {$mim_y + 3.0}]
+stack [expr {$edge - 0.4}] -0.25 [expr {$edge + 0.24}] 0.25 metal1 metal4
+
+# rails and ports at the left edge
+rect metal1 0 -0.16 [expr {max($n_right, $edge + 0.5)}] 0.16
+rect metal1 0 [expr {$p_rail - 0.16}] $p_right [expr {$p_rail + 0.16}]
+label_at vss metal1 0 -0.16 1.0 0.16
+label_at vdd metal1 0 [expr {$p_rail - 0.16}] 1.0 [expr {$p_rail + 0.16}]
+foreach net {en mode en_b aux_off vb_drv vb_main vb_aux} {
+    set y [dict get $lower $net]
+    label_at $net metal3 0 [expr {$y - 0.23}] 1.0 [expr {$y + 0.23}]
+}
+
+write_cell igd_enable
