@@ -434,20 +434,3 @@ C {devices/lab_pin.sym} 2680 300 0 0 {name=l202 lab=bias_ready}
 C {devices/lab_pin.sym} 2720 330 0 0 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 2720 300 0 0 {name=l204 lab=vss}
 T {inverter for M19} 2740 340 0 0 0.2 0.2 {}
-T {wire-load estimates, removed once the layout is extracted} 200 860 0 0 0.3 0.3 {}
-T {about 0.15 fF/um, for routes of 200 to 350 um to the pad and the replicas} 200 1060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1000 0 0 {name=Cwire_iref m=1 value=50f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l900 lab=iref}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l901 lab=vss}
-C {devices/capa.sym} 300 1000 0 0 {name=Cwire_pmos_gate m=1 value=30f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 300 970 0 0 {name=l902 lab=pmos_gate}
-C {devices/lab_pin.sym} 300 1030 0 0 {name=l903 lab=vss}
-C {devices/capa.sym} 400 1000 0 0 {name=Cwire_ib_drv m=1 value=50f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l904 lab=ib_drv}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l905 lab=vss}
-C {devices/capa.sym} 500 1000 0 0 {name=Cwire_ib_main m=1 value=50f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 500 970 0 0 {name=l906 lab=ib_main}
-C {devices/lab_pin.sym} 500 1030 0 0 {name=l907 lab=vss}
-C {devices/capa.sym} 600 1000 0 0 {name=Cwire_ib_aux m=1 value=50f footprint=1206 device="wire-load estimate"}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l908 lab=ib_aux}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l909 lab=vss}
