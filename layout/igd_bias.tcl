@@ -49,36 +49,40 @@ proc top {names} {
     return $y
 }
 
-# nfet row on the vss rail: the reference pair as units with M1 in the middle, then the rest
+# bottom row: the reference pair as units with M1 in the middle and the other nfets on the vss
+# rail, then the pull-ups and the comparator's pfets on a vdd rail of their own
 lassign $device(reference) cell w l
 set dev(reference) [unit_row reference $cell $w $l [llength $reference] $left 0]
 set nfets {leak shunt boost_gate boost_enable comparator ready_n wait_n}
 set n_right [row $nfets {leak shunt boost boost comparator ready_n ready_n} \
     [expr {[lindex [dict get $dev(reference) edges] 1] + $gap}] 0]
+set pfets {pullup_drv pullup_main pullup_aux pullup_low hysteresis_gate ready_p wait_p}
+set p_left [expr {$n_right + 2.0}]
+set p_right [row $pfets {pullup pullup pullup pullup pullup ready_p pullup} [expr {$p_left + 1.0}] 0]
+set first [lindex $pfets 0]
+set last [lindex $pfets end]
+rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] -0.265 \
+    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[top $pfets] + 0.265}]
 
-# big channel
-# The nfet row lands on the lower tracks and the pfet row on the upper ones, so that no two stubs
-# meet, and a met4 link joins the two tracks of a net that both rows use.
-set lower_nets {iref reference_drain pmos_gate en bias_wait boost_stack bias_low vb_drv bias_ready vb_main}
-set upper_nets {vss pmos_gate en en_b aux_off ib_drv ib_main ib_aux bias_low bias_ready bias_wait hysteresis}
-set lower_y [expr {max([top $nfets], [dict get $dev(reference) y] + [dict get $dev(reference) hy]) + 1.0}]
+# tracks over the bottom row, and the switch row above them
+# The bottom row lands on the lower tracks and the switch row on the upper ones, so that no two
+# stubs meet. The mirror's met4 columns join the tracks of a net that both use.
+set lower_nets {iref reference_drain pmos_gate en bias_wait boost_stack bias_low vb_drv bias_ready vb_main
+    mirror_drv mirror_main mirror_aux hysteresis vdd}
+set upper_nets {vss pmos_gate en_b aux_off ib_drv ib_main ib_aux}
+set lower_y [expr {max([top [concat $nfets $pfets]], [dict get $dev(reference) y] + [dict get $dev(reference) hy]) + 1.0}]
 set upper_y [expr {$lower_y + [llength $lower_nets] * 0.8}]
-set p_rail [expr {$upper_y + ([llength $upper_nets] - 1) * 0.8 + 1.2}]
-
-# pfet row on the vdd rail: pull-ups, switches and the comparator's pfets
-set pullups {pullup_drv pullup_main pullup_aux}
-set comparator_p {pullup_low hysteresis_gate ready_p wait_p}
-set x [expr {[row $pullups {pullup pullup pullup} $left $p_rail] + $gap}]
+set s_rail [expr {$upper_y + ([llength $upper_nets] - 1) * 0.8 + 1.2}]
+set x $left
 lassign $device(switch) cell w l
 foreach {source drain gate} $switches {
-    set dev($source) [device switch_$source $cell $w $l [dict get $units $source] $x $p_rail]
+    set dev($source) [device switch_$source $cell $w $l [dict get $units $source] $x $s_rail]
     set x [expr {[lindex [dict get $dev($source) edges] 1] + $gap}]
 }
 set switch_right [expr {$x - $gap}]
-set p_right [row $comparator_p {pullup pullup ready_p pullup} $x $p_rail]
 set switch_nets [lmap {source drain gate} $switches {set source}]
-set pfets [concat $pullups $switch_nets $comparator_p]
-set switch_y [expr {[top $pfets] + 1.0}]
+set switch_y [expr {[top $switch_nets] + 1.0}]
+set switch [channel $switch_nets $switch_y $left [expr {$switch_right + 0.5}]]
 
 # mirror array: rows of units in a point-symmetric order, each row with its tracks above
 # The first half spreads each group evenly and the second repeats it backwards, so that every
@@ -97,7 +101,7 @@ set order [concat $half $centre [lreverse $half]]
 set per_row [expr {[llength $order] / $mirror_rows}]
 
 set mirror_nets [list pmos_gate {*}[dict keys $units]]
-set rail [expr {$switch_y + ([llength $switch_nets] - 1) * 0.8 + 1.2}]
+set rail [expr {[dict get $switch [lindex $switch_nets end]] + 1.2}]
 set array_rails {}
 set array_tracks {}
 lassign $device(mirror) cell w l
@@ -105,8 +109,7 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     set row [unit_row mirror_$r $cell $w $l $per_row $left $rail]
     lappend array_rails $rail
     set array_right [lindex [dict get $row edges] 1]
-    set columns_right [expr {$array_right + 1.0 + ([llength $mirror_nets] - 1) * 1.4 + 0.5}]
-    set tracks [channel $mirror_nets [expr {[dict get $row y] + [dict get $row hy] + 1.0}] $left $columns_right]
+    set tracks [channel $mirror_nets [expr {[dict get $row y] + [dict get $row hy] + 1.0}] $left $array_right]
     lappend array_tracks $tracks
     set y [dict get $row y]
     set h [dict get $row h]
@@ -119,31 +122,24 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     set rail [expr {[dict get $tracks [lindex $mirror_nets end]] + 1.2}]
 }
 
-# tracks below the array
-set right [expr {max($p_right, $n_right, $columns_right + 12.0)}]
+set right [expr {max($array_right, $switch_right) + 9.5}]
 set lower [channel $lower_nets $lower_y 0 $right]
 set upper [channel $upper_nets $upper_y 0 $right]
-set switch [channel $switch_nets $switch_y $left [expr {max($columns_right, $switch_right + 0.5)}]]
 
-# met4 columns beyond the array join each mirror net's tracks, down to the switch channel or to
-# the upper tracks of the big channel
-set x [expr {$array_right + 1.0}]
+# met4 columns over the array's end join each mirror net's tracks in every channel that has it
+set x [expr {$array_right - 1.2}]
 foreach net $mirror_nets {
     set ys [lmap tracks $array_tracks {dict get $tracks $net}]
-    lappend ys [expr {$net in $switch_nets ? [dict get $switch $net] : [dict get $upper $net]}]
+    foreach tracks [list $switch $lower $upper] {
+        if {[dict exists $tracks $net]} {
+            lappend ys [dict get $tracks $net]
+        }
+    }
     column $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $ys
-    set x [expr {$x + 1.4}]
+    set x [expr {$x - 1.4}]
 }
 
-# links between the upper and lower tracks
-set x 3.0
-foreach net {pmos_gate en bias_wait bias_low bias_ready} {
-    set ys [list [dict get $lower $net] [dict get $upper $net]]
-    column $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys 1] + 0.3}] $ys
-    set x [expr {$x + 1.4}]
-}
-
-# nfet wiring
+# bottom row wiring
 set d $dev(reference)
 foreach x [dict get $d drains] net $reference {
     stripe_to $x [dict get $d y] [dict get $d h] [dict get $lower $net]
@@ -171,18 +167,18 @@ device_tie $dev(comparator) 0
 device_tie $dev(comparator) 2
 device_stripe $dev(comparator) 1 [dict get $lower bias_low]
 device_gate $dev(comparator) left [dict get $lower vb_drv]
-foreach name {ready_n wait_n} net {bias_ready bias_wait} gate {bias_low bias_ready} {
+foreach name {pullup_drv pullup_main pullup_aux pullup_low ready_n wait_n ready_p wait_p} \
+        net {mirror_drv mirror_main mirror_aux bias_low bias_ready bias_wait bias_ready bias_wait} \
+        gate {en en en en bias_low bias_ready bias_low bias_ready} {
     device_tie $dev($name) 0
     device_stripe $dev($name) 1 [dict get $lower $net]
     device_gate $dev($name) left [dict get $lower $gate]
 }
+device_stripe $dev(hysteresis_gate) 0 [dict get $lower hysteresis]
+device_stripe $dev(hysteresis_gate) 1 [dict get $lower bias_low]
+device_gate $dev(hysteresis_gate) left [dict get $lower bias_ready]
 
-# pfet wiring, in one well
-foreach name $pullups net {mirror_drv mirror_main mirror_aux} {
-    device_tie $dev($name) 0
-    device_stripe $dev($name) 1 [dict get $switch $net]
-    device_gate $dev($name) left [dict get $upper en]
-}
+# switch row wiring: sources up to the switch channel, drains down to the upper tracks
 foreach {source drain gate} $switches {
     set d $dev($source)
     for {set i 0} {$i < [llength [dict get $d stripes]]} {incr i} {
@@ -190,31 +186,18 @@ foreach {source drain gate} $switches {
     }
     device_gate $d left [dict get $upper $gate]
 }
-device_tie $dev(pullup_low) 0
-device_stripe $dev(pullup_low) 1 [dict get $upper bias_low]
-device_gate $dev(pullup_low) left [dict get $upper en]
-device_stripe $dev(hysteresis_gate) 0 [dict get $upper hysteresis]
-device_stripe $dev(hysteresis_gate) 1 [dict get $upper bias_low]
-device_gate $dev(hysteresis_gate) left [dict get $upper bias_ready]
-foreach name {ready_p wait_p} net {bias_ready bias_wait} gate {bias_low bias_ready} {
-    device_tie $dev($name) 0
-    device_stripe $dev($name) 1 [dict get $upper $net]
-    device_gate $dev($name) left [dict get $upper $gate]
-}
-set first [lindex $pfets 0]
-set last [lindex $pfets end]
-rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] [expr {$p_rail - 0.265}] \
-    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[top $pfets] + 0.265}]
+set first [lindex $switch_nets 0]
+set last [lindex $switch_nets end]
+rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] [expr {$s_rail - 0.265}] \
+    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[top $switch_nets] + 0.265}]
 
-# level-shift and sink resistors beside the array, one stack for each output
+# level-shift and sink resistors beyond the switch row, one stack for each output
 # Each stack rises from its output head through the shift resistor to the bias node and on
 # through the sink to vss, and each node goes down on met4 to its track.
-set x [expr {$columns_right + 2.5}]
-set base [lindex $array_rails 0]
+set x [expr {max($array_right, $switch_right) + 3.0}]
 foreach output {drv main} {
     lassign $resistor(shift_$output) cell w l
-    set shift_half [lindex [half_size $cell w $w l $l lmin [expr {min($l, 0.5)}]] 1]
-    set y [expr {$base + $shift_half}]
+    set y [expr {$s_rail + [lindex [half_size $cell w $w l $l lmin [expr {min($l, 0.5)}]] 1]}]
     lassign [place_resistor shift_$output shift_$output $x $y] hx hy shift_top shift_bottom
     lassign $resistor(sink_$output) cell w l
     set y [expr {$y + $hy + [lindex [half_size $cell w $w l $l lmin [expr {min($l, 0.5)}]] 1]}]
@@ -241,13 +224,16 @@ foreach output {drv main} {
     set x [expr {$x + 4.2}]
 }
 
-# supply rails and columns at the left edge
+# supply rails, the vss column at the left edge and the vdd column beside it
 rect metal1 0 -0.16 $n_right 0.16
-foreach y [concat $p_rail $array_rails] right [concat $p_right [lrepeat $mirror_rows $array_right]] {
-    rect metal1 0 [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+rect metal1 $p_left -0.16 $p_right 0.16
+via via1 [expr {$p_left + 0.37}] -0.13 [expr {$p_left + 0.63}] 0.13
+drop [expr {$p_left + 0.5}] 0 [dict get $lower vdd]
+foreach y [concat $s_rail $array_rails] rail_right [concat $switch_right [lrepeat $mirror_rows $array_right]] {
+    rect metal1 0 [expr {$y - 0.16}] $rail_right [expr {$y + 0.16}]
     stack 1.2 [expr {$y - 0.25}] 2.0 [expr {$y + 0.25}] metal1 metal4
 }
-rect metal4 1.2 [expr {$p_rail - 0.25}] 2.0 [expr {[lindex $array_rails end] + 0.25}]
+column 1.6 [expr {[dict get $lower vdd] - 0.3}] [expr {[lindex $array_rails end] + 0.25}] [list [dict get $lower vdd]]
 stack 0 -0.25 0.8 0.25 metal1 metal4
 column 0.4 -0.25 [expr {[dict get $upper vss] + 0.3}] [list [dict get $upper vss]]
 
@@ -255,11 +241,11 @@ column 0.4 -0.25 [expr {[dict get $upper vss] + 0.3}] [list [dict get $upper vss
 set y [lindex $array_rails end]
 label_at vdd metal1 0 [expr {$y - 0.16}] 1.0 [expr {$y + 0.16}]
 label_at vss metal4 0 0 0.8 1.0
-foreach net {iref vb_drv vb_main} {
+foreach net {iref vb_drv vb_main en bias_ready} {
     set y [dict get $lower $net]
     label_at $net metal3 0 [expr {$y - 0.23}] 1.0 [expr {$y + 0.23}]
 }
-foreach net {ib_drv ib_main ib_aux en_b aux_off en bias_ready} {
+foreach net {ib_drv ib_main ib_aux en_b aux_off} {
     set y [dict get $upper $net]
     label_at $net metal3 0 [expr {$y - 0.23}] 1.0 [expr {$y + 0.23}]
 }
