@@ -291,6 +291,38 @@ proc device {name cell w l fingers left rail} {
         edges [list [expr {$x - $reach - 0.05}] [expr {$x + $reach + 0.05}]]]
 }
 
+# devices of the table device(KIND) placed left to right on one rail, each stored in dev(NAME);
+# returns the row's right edge
+proc device_row {names kinds left rail} {
+    global device dev gap
+    foreach name $names kind $kinds {
+        lassign $device($kind) cell w l fingers
+        set dev($name) [device $name $cell $w $l $fingers $left $rail]
+        set left [expr {[lindex [dict get $dev($name) edges] 1] + $gap}]
+    }
+    return [expr {$left - $gap}]
+}
+
+# the highest ring top of the named devices
+proc devices_top {names} {
+    global dev
+    set y -1e9
+    foreach name $names {
+        set y [expr {max($y, [dict get $dev($name) y] + [dict get $dev($name) hy])}]
+    }
+    return $y
+}
+
+# one n-well over a row of pfets, which closes the gaps between their own wells
+proc well {names} {
+    global dev
+    set first $dev([lindex $names 0])
+    set last $dev([lindex $names end])
+    rect nwell [expr {[dict get $first x] - [dict get $first hx] - 0.265}] \
+        [expr {[dict get $first y] - [dict get $first hy] - 0.265}] \
+        [expr {[dict get $last x] + [dict get $last hx] + 0.265}] [expr {[devices_top $names] + 0.265}]
+}
+
 proc device_stripe {device index y_track} {
     stripe_to [lindex [dict get $device stripes] $index] [dict get $device y] [dict get $device h] $y_track
 }

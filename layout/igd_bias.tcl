@@ -30,39 +30,17 @@ set left 2.6
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 begin_cell igd_bias
 
-proc row {names kinds left rail} {
-    global device dev gap
-    foreach name $names kind $kinds {
-        lassign $device($kind) cell w l fingers
-        set dev($name) [device $name $cell $w $l $fingers $left $rail]
-        set left [expr {[lindex [dict get $dev($name) edges] 1] + $gap}]
-    }
-    return [expr {$left - $gap}]
-}
-
-proc top {names} {
-    global dev
-    set y -1e9
-    foreach name $names {
-        set y [expr {max($y, [dict get $dev($name) y] + [dict get $dev($name) hy])}]
-    }
-    return $y
-}
-
 # bottom row: the reference pair as units with M1 in the middle and the other nfets on the vss
 # rail, then the pull-ups and the comparator's pfets on a vdd rail of their own
 lassign $device(reference) cell w l
 set dev(reference) [unit_row reference $cell $w $l [llength $reference] $left 0]
 set nfets {leak shunt boost_gate boost_enable comparator ready_n wait_n}
-set n_right [row $nfets {leak shunt boost boost comparator ready_n ready_n} \
+set n_right [device_row $nfets {leak shunt boost boost comparator ready_n ready_n} \
     [expr {[lindex [dict get $dev(reference) edges] 1] + $gap}] 0]
 set pfets {pullup_drv pullup_main pullup_aux pullup_low hysteresis_gate ready_p wait_p}
 set p_left [expr {$n_right + 2.0}]
-set p_right [row $pfets {pullup pullup pullup pullup pullup ready_p pullup} [expr {$p_left + 1.0}] 0]
-set first [lindex $pfets 0]
-set last [lindex $pfets end]
-rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] -0.265 \
-    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[top $pfets] + 0.265}]
+set p_right [device_row $pfets {pullup pullup pullup pullup pullup ready_p pullup} [expr {$p_left + 1.0}] 0]
+well $pfets
 
 # tracks over the bottom row, and the switch row above them
 # The bottom row lands on the lower tracks and the switch row on the upper ones, so that no two
@@ -70,7 +48,7 @@ rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265
 set lower_nets {iref reference_drain pmos_gate en bias_wait boost_stack bias_low vb_drv bias_ready vb_main
     mirror_drv mirror_main mirror_aux hysteresis vdd}
 set upper_nets {vss pmos_gate en_b aux_off ib_drv ib_main ib_aux}
-set lower_y [expr {max([top [concat $nfets $pfets]], [dict get $dev(reference) y] + [dict get $dev(reference) hy]) + 1.0}]
+set lower_y [expr {max([devices_top [concat $nfets $pfets]], [dict get $dev(reference) y] + [dict get $dev(reference) hy]) + 1.0}]
 set upper_y [expr {$lower_y + [llength $lower_nets] * 0.8}]
 set s_rail [expr {$upper_y + ([llength $upper_nets] - 1) * 0.8 + 1.2}]
 set x $left
@@ -81,7 +59,7 @@ foreach {source drain gate} $switches {
 }
 set switch_right [expr {$x - $gap}]
 set switch_nets [lmap {source drain gate} $switches {set source}]
-set switch_y [expr {[top $switch_nets] + 1.0}]
+set switch_y [expr {[devices_top $switch_nets] + 1.0}]
 set switch [channel $switch_nets $switch_y $left [expr {$switch_right + 0.5}]]
 
 # mirror array: rows of units in a point-symmetric order, each row with its tracks above
@@ -186,10 +164,7 @@ foreach {source drain gate} $switches {
     }
     device_gate $d left [dict get $upper $gate]
 }
-set first [lindex $switch_nets 0]
-set last [lindex $switch_nets end]
-rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] [expr {$s_rail - 0.265}] \
-    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[top $switch_nets] + 0.265}]
+well $switch_nets
 
 # level-shift and sink resistors beyond the switch row, one stack for each output
 # Each stack rises from its output head through the shift resistor to the bias node and on

@@ -10,38 +10,21 @@ set gap 0.6
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 begin_cell igd_enable
 
-proc row {names kinds left rail} {
-    global device dev gap
-    foreach name $names kind $kinds {
-        lassign $device($kind) cell w l fingers
-        set dev($name) [device $name $cell $w $l $fingers $left $rail]
-        set left [expr {[lindex [dict get $dev($name) edges] 1] + $gap}]
-    }
-    return [expr {$left - $gap}]
-}
-
-proc row_top {names} {
-    global dev
-    set top -1e9
-    foreach name $names {
-        set top [expr {max($top, [dict get $dev($name) y] + [dict get $dev($name) hy])}]
-    }
-    return $top
-}
-
 # nfet row on the vss rail, pfet row on the vdd rail above the tracks
 # The pfet row lands on the upper tracks and the nfet row on the lower ones, so that no two stubs
 # meet, and a met4 link joins the two tracks of a net that both rows use.
 set nfets {m2 m5 m6 m7 m8 m9}
 set pfets {m1 m3 m4}
-set n_right [row $nfets {inverter_n nand_n nand_n pulldown pulldown pulldown} $gap 0]
+set n_right [device_row $nfets {inverter_n nand_n nand_n pulldown pulldown pulldown} $gap 0]
 set tracks_right [expr {$n_right + 1.0}]
-set lower_y [expr {[row_top $nfets] + 1.0}]
-set lower [channel {en mode en_b aux_off nand_stack vb_drv vb_main vb_aux} $lower_y 0 $tracks_right]
-set upper_y [expr {[dict get $lower vb_aux] + 0.8}]
-set p_rail [expr {$upper_y + 3 * 0.8 + 1.2}]
-set p_right [row $pfets {inverter_p nand_p nand_p} $gap $p_rail]
-set upper [channel {en mode en_b aux_off} $upper_y 0 [expr {$p_right + 0.5}]]
+set lower_y [expr {[devices_top $nfets] + 1.0}]
+set lower_nets {en mode en_b aux_off nand_stack vb_drv vb_main vb_aux}
+set upper_nets {en mode en_b aux_off}
+set lower [channel $lower_nets $lower_y 0 $tracks_right]
+set upper_y [expr {$lower_y + [llength $lower_nets] * 0.8}]
+set p_rail [expr {$upper_y + ([llength $upper_nets] - 1) * 0.8 + 1.2}]
+set p_right [device_row $pfets {inverter_p nand_p nand_p} $gap $p_rail]
+set upper [channel $upper_nets $upper_y 0 [expr {$p_right + 0.5}]]
 
 # nfet wiring
 device_tie $dev(m2) 0
@@ -65,22 +48,19 @@ foreach name $pfets net {en_b aux_off aux_off} gate {en en mode} {
     device_stripe $dev($name) 1 [dict get $upper $net]
     device_gate $dev($name) left [dict get $upper $gate]
 }
-set first [lindex $pfets 0]
-set last [lindex $pfets end]
-rect nwell [expr {[dict get $dev($first) x] - [dict get $dev($first) hx] - 0.265}] [expr {$p_rail - 0.265}] \
-    [expr {[dict get $dev($last) x] + [dict get $dev($last) hx] + 0.265}] [expr {[row_top $pfets] + 0.265}]
+well $pfets
 
 # links between the upper and lower tracks
 set x 1.0
-foreach net {en mode en_b aux_off} {
+foreach net $upper_nets {
     column $x [expr {[dict get $lower $net] - 0.3}] [expr {[dict get $upper $net] + 0.3}] \
         [list [dict get $lower $net] [dict get $upper $net]]
     set x [expr {$x + 1.4}]
 }
 
-# nand_stack MIM beside the pfet row and clear of the upper tracks, its top plate down to its
-# track on met4 and its bottom plate down to the vss rail, beyond the nfet row, through its own
-# met4 edge
+# nand_stack MIM beside the pfet row
+# The upper tracks stop short of it, since a MIM keeps 1.34 um from other met3. Its bottom plate
+# reaches the vss rail beyond the nfet row through its own met4 edge.
 set plate_half [expr {$mim(nand_stack) / 2.0 + 0.93}]
 set mim_x [expr {max($p_right + 2.0 + $plate_half, $n_right + 1.0 - $plate_half)}]
 set mim_y [expr {$p_rail - 0.4 + $mim(nand_stack) / 2.0 + 0.2}]
