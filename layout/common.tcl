@@ -221,15 +221,32 @@ proc finger_pitch {cell l} {
     return $finger_pitches($cell,$l)
 }
 
-# met3 tracks from y upward, 0.8 um apart, one for each net, returned as a dict of heights
-proc channel {nets y x1 x2} {
+# met3 tracks 0.8 um apart from y upward, one for each net, returned as a dict of heights
+# Each track is drawn by draw_tracks, once its stubs and columns are placed, from the first of
+# them to the last, so that no track runs on where nothing lands.
+proc channel {nets y} {
+    global spans
     set heights {}
     foreach net $nets {
-        rect metal3 $x1 [expr {$y - 0.23}] $x2 [expr {$y + 0.23}]
         dict set heights $net $y
+        set spans([format %.3f $y]) {}
         set y [expr {$y + 0.8}]
     }
     return $heights
+}
+
+proc reach {y x} {
+    global spans
+    lappend spans([format %.3f $y]) $x
+}
+
+proc draw_tracks {} {
+    global spans
+    foreach y [array names spans] {
+        set xs $spans($y)
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.23}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.23}]
+    }
 }
 
 # a met2 stub from y_from to a track, with its via2
@@ -237,18 +254,23 @@ proc drop {x y_from y_track} {
     set end [expr {$y_track > $y_from ? $y_track + 0.14 : $y_track - 0.14}]
     rect metal2 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] $end
     via via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
+    reach $y_track $x
 }
 
-# a source or drain stripe carried to a track
+# a source or drain stripe carried to a track from its end nearer the track
 proc stripe_to {x y h y_track} {
-    via via1 [expr {$x - 0.13}] [expr {$y - $h + 0.06}] [expr {$x + 0.13}] [expr {$y + $h - 0.06}]
-    drop $x $y $y_track
+    set sign [expr {$y_track > $y ? 1 : -1}]
+    set end [expr {$y + $sign * ($h - 0.06)}]
+    set start [expr {$y + $sign * max($h - 0.38, 0.06 - $h)}]
+    via via1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] $end
+    drop $x $start $y_track
 }
 
-# a source stripe tied to the ring below it, whose met1 is the row's rail
+# a source stripe tied from its lower end to the ring below it, whose met1 is the row's rail
 proc tie {x y h hy} {
-    via via1 [expr {$x - 0.13}] [expr {$y - $h + 0.06}] [expr {$x + 0.13}] [expr {$y + $h - 0.06}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - $hy - 0.19}] [expr {$x + 0.13}] $y
+    set start [expr {$y - max($h - 0.38, 0.06 - $h)}]
+    via via1 [expr {$x - 0.13}] [expr {$y - $h + 0.06}] [expr {$x + 0.13}] $start
+    rect metal2 [expr {$x - 0.13}] [expr {$y - $hy - 0.19}] [expr {$x + 0.13}] $start
     via via1 [expr {$x - 0.13}] [expr {$y - $hy - 0.13}] [expr {$x + 0.13}] [expr {$y - $hy + 0.13}]
 }
 
@@ -257,6 +279,7 @@ proc column {x y1 y2 tracks} {
     rect metal4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
     foreach y $tracks {
         via via3 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+        reach $y $x
     }
 }
 
@@ -338,7 +361,7 @@ proc device_gate {device side y_track} {
 # a row of two-finger units that share their sources, with a dummy finger at each end
 # Each unit's middle stripe is its drain. The sources and both dummies go to the ring below, each
 # dummy's gate through its own lower contact, and the gate bar over the units leaves upward over
-# the sources next to the end units, where no drain rises.
+# the source next to the last unit, where no drain rises.
 proc unit_row {name cell w l units left rail} {
     set fingers [expr {2 * $units + 2}]
     set p [finger_pitch $cell $l]
@@ -364,10 +387,8 @@ proc unit_row {name cell w l units left rail} {
         rect metal1 [expr {$xs - $sign * 0.115}] [expr {$y - $h - 0.39}] $xg [expr {$y - $h - 0.16}]
     }
     rect metal1 [expr {$first + $p + 0.1}] [expr {$y + $h + 0.16}] [expr {$last - $p - 0.1}] [expr {$y + $h + 0.39}]
-    set gates [list [expr {$first + 3 * $p}] [expr {$last - 3 * $p}]]
-    foreach xg $gates {
-        via via1 [expr {$xg - 0.13}] [expr {$y + $h + 0.145}] [expr {$xg + 0.13}] [expr {$y + $h + 0.405}] x
-    }
-    return [dict create x $x y $y h $h hx $hx hy $hy drains $drains gates $gates gate_y [expr {$y + $h + 0.275}] \
+    set gate [expr {$last - 3 * $p}]
+    via via1 [expr {$gate - 0.13}] [expr {$y + $h + 0.145}] [expr {$gate + 0.13}] [expr {$y + $h + 0.405}] x
+    return [dict create x $x y $y h $h hx $hx hy $hy drains $drains gate $gate gate_y [expr {$y + $h + 0.275}] \
         edges [list $left [expr {$x + $hx}]]]
 }

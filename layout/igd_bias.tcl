@@ -16,6 +16,7 @@ set resistor(sink_drv)   {sky130_fd_pr__res_high_po_0p69 0.69 26}
 
 # mirror units of two fingers for each drain, and switch fingers for each output
 set units {diode_drain 20 mirror_drv 70 mirror_main 119 mirror_aux 10 bias_low 14 hysteresis 4}
+set comparator_units {bias_low hysteresis}
 set mirror_rows 3
 set switches {
     diode_drain pmos_gate vss
@@ -60,15 +61,18 @@ foreach {source drain gate} $switches {
 set switch_right [expr {$x - $gap}]
 set switch_nets [lmap {source drain gate} $switches {set source}]
 set switch_y [expr {[devices_top $switch_nets] + 1.0}]
-set switch [channel $switch_nets $switch_y $left [expr {$switch_right + 0.5}]]
+set switch [channel $switch_nets $switch_y]
 
-# mirror array: rows of units in a point-symmetric order, each row with its tracks above
+# mirror array: rows of units in a point-symmetric order, each row with its nets' tracks above
 # The first half spreads each group evenly and the second repeats it backwards, so that every
-# group's centroid is the array's centre; the group with an odd count takes the centre unit.
+# group's centroid is the array's centre, and the group with an odd count takes the centre unit.
+# The comparator's groups come last in the first half, which puts them beside the centre unit in
+# the middle row, on short tracks that switch quickly at start-up.
 set keys {}
 foreach {net count} $units {
+    set offset [expr {$net in $comparator_units ? 1 : 0}]
     for {set k 0} {$k < $count / 2} {incr k} {
-        lappend keys [list [expr {($k + 0.5) / ($count / 2)}] $net]
+        lappend keys [list [expr {$offset + ($k + 0.5) / ($count / 2)}] $net]
     }
     if {$count % 2} {
         set centre $net
@@ -87,34 +91,38 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
     set row [unit_row mirror_$r $cell $w $l $per_row $left $rail]
     lappend array_rails $rail
     set array_right [lindex [dict get $row edges] 1]
-    set tracks [channel $mirror_nets [expr {[dict get $row y] + [dict get $row hy] + 1.0}] $left $array_right]
+    set row_order [lrange $order [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+    set row_nets [lmap net $mirror_nets {expr {$net eq "pmos_gate" || $net in $row_order ? $net : [continue]}}]
+    set tracks [channel $row_nets [expr {[dict get $row y] + [dict get $row hy] + 1.0}]]
     lappend array_tracks $tracks
-    set y [dict get $row y]
-    set h [dict get $row h]
-    foreach x [dict get $row drains] net [lrange $order [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
-        stripe_to $x $y $h [dict get $tracks $net]
+    foreach x [dict get $row drains] net $row_order {
+        stripe_to $x [dict get $row y] [dict get $row h] [dict get $tracks $net]
     }
-    foreach x [dict get $row gates] {
-        drop $x [dict get $row gate_y] [dict get $tracks pmos_gate]
-    }
-    set rail [expr {[dict get $tracks [lindex $mirror_nets end]] + 1.2}]
+    drop [dict get $row gate] [dict get $row gate_y] [dict get $tracks pmos_gate]
+    set rail [expr {[dict get $tracks [lindex $row_nets end]] + 1.2}]
 }
 
-set right [expr {max($array_right, $switch_right) + 9.5}]
-set lower [channel $lower_nets $lower_y 0 $right]
-set upper [channel $upper_nets $upper_y 0 $right]
+set lower [channel $lower_nets $lower_y]
+set upper [channel $upper_nets $upper_y]
 
-# met4 columns over the array's end join each mirror net's tracks in every channel that has it
+# met4 columns over the array join each mirror net's tracks in every channel that has it, the
+# comparator's at the centre and the others at the array's end
 set x [expr {$array_right - 1.2}]
+set centre_x [expr {($left + $array_right) / 2.0 - 0.7}]
 foreach net $mirror_nets {
-    set ys [lmap tracks $array_tracks {dict get $tracks $net}]
-    foreach tracks [list $switch $lower $upper] {
+    set ys {}
+    foreach tracks [concat $array_tracks [list $switch $lower $upper]] {
         if {[dict exists $tracks $net]} {
             lappend ys [dict get $tracks $net]
         }
     }
-    column $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $ys
-    set x [expr {$x - 1.4}]
+    if {$net in $comparator_units} {
+        set at [expr {$centre_x + 1.4 * [lsearch $comparator_units $net]}]
+    } else {
+        set at $x
+        set x [expr {$x - 1.4}]
+    }
+    column $at [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $ys
 }
 
 # bottom row wiring
@@ -122,9 +130,7 @@ set d $dev(reference)
 foreach x [dict get $d drains] net $reference {
     stripe_to $x [dict get $d y] [dict get $d h] [dict get $lower $net]
 }
-foreach x [dict get $d gates] {
-    drop $x [dict get $d gate_y] [dict get $lower iref]
-}
+drop [dict get $d gate] [dict get $d gate_y] [dict get $lower iref]
 device_tie $dev(leak) 0
 device_stripe $dev(leak) 1 [dict get $lower pmos_gate]
 device_gate $dev(leak) left [dict get $lower iref]
@@ -218,11 +224,14 @@ label_at vdd metal1 0 [expr {$y - 0.16}] 1.0 [expr {$y + 0.16}]
 label_at vss metal4 0 0 0.8 1.0
 foreach net {iref vb_drv vb_main en bias_ready} {
     set y [dict get $lower $net]
+    reach $y 0.4
     label_at $net metal3 0 [expr {$y - 0.23}] 1.0 [expr {$y + 0.23}]
 }
 foreach net {ib_drv ib_main ib_aux en_b aux_off} {
     set y [dict get $upper $net]
+    reach $y 0.4
     label_at $net metal3 0 [expr {$y - 0.23}] 1.0 [expr {$y + 0.23}]
 }
+draw_tracks
 
 write_cell igd_bias

@@ -16,15 +16,14 @@ begin_cell igd_enable
 set nfets {m2 m5 m6 m7 m8 m9}
 set pfets {m1 m3 m4}
 set n_right [device_row $nfets {inverter_n nand_n nand_n pulldown pulldown pulldown} $gap 0]
-set tracks_right [expr {$n_right + 1.0}]
 set lower_y [expr {[devices_top $nfets] + 1.0}]
 set lower_nets {en mode en_b aux_off nand_stack vb_drv vb_main vb_aux}
 set upper_nets {en mode en_b aux_off}
-set lower [channel $lower_nets $lower_y 0 $tracks_right]
+set lower [channel $lower_nets $lower_y]
 set upper_y [expr {$lower_y + [llength $lower_nets] * 0.8}]
 set p_rail [expr {$upper_y + ([llength $upper_nets] - 1) * 0.8 + 1.2}]
 set p_right [device_row $pfets {inverter_p nand_p nand_p} $gap $p_rail]
-set upper [channel $upper_nets $upper_y 0 [expr {$p_right + 0.5}]]
+set upper [channel $upper_nets $upper_y]
 
 # nfet wiring
 device_tie $dev(m2) 0
@@ -78,7 +77,9 @@ label_at vss metal1 0 -0.16 1.0 0.16
 label_at vdd metal1 0 [expr {$p_rail - 0.16}] 1.0 [expr {$p_rail + 0.16}]
 foreach net {en mode en_b aux_off vb_drv vb_main vb_aux} {
     set y [dict get $lower $net]
+    reach $y 0.4
     label_at $net metal3 0 [expr {$y - 0.23}] 1.0 [expr {$y + 0.23}]
 }
+draw_tracks
 
 write_cell igd_enable
