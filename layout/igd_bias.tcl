@@ -4,6 +4,7 @@ set device(reference)  {sky130_fd_pr__nfet_01v8 4 2}
 set device(switch)     {sky130_fd_pr__pfet_01v8 2 0.25}
 set device(pullup)     {sky130_fd_pr__pfet_01v8 1 0.15 1}
 set device(ready_p)    {sky130_fd_pr__pfet_01v8 4 0.15 1}
+# M12's single 16 um finger is drawn as four of 4 um, which LVS merges back into one device.
 set device(shunt)      {sky130_fd_pr__nfet_01v8 4 0.15 4}
 set device(leak)       {sky130_fd_pr__nfet_01v8 0.42 2 1}
 set device(boost)      {sky130_fd_pr__nfet_01v8 4 0.5 1}
@@ -26,6 +27,8 @@ set switches {
 }
 set reference {reference_drain reference_drain iref reference_drain reference_drain}
 set gap 0.6
+
+# room at the left edge for the vss and vdd columns
 set left 2.6
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
