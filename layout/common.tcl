@@ -213,3 +213,202 @@ proc across {name kind x y} {
     }
     return [concat [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]] $terminals]
 }
+
+# small devices on rails and met3 tracks, for the bias and enable cells
+
+# Magic wants each metal to run on past a via at two opposite sides, so both metals are carried
+# 0.06 um past it along the stub or bar that it sits on.
+proc via {layer x1 y1 x2 y2 {along y}} {
+    set below [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
+    set above [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    set dx [expr {$along eq "x" ? 0.06 : 0}]
+    set dy [expr {$along eq "y" ? 0.06 : 0}]
+    foreach metal [list $below $above] {
+        rect $metal [expr {$xa - $dx}] [expr {$ya - $dy}] [expr {$xb + $dx}] [expr {$yb + $dy}]
+    }
+    rect $layer $xa $ya $xb $yb
+}
+
+proc finger_pitch {cell l} {
+    global finger_pitches
+    if {![info exists finger_pitches($cell,$l)]} {
+        set finger_pitches($cell,$l) [expr {[lindex [ring_half $cell 1 $l 4] 0] - [lindex [ring_half $cell 1 $l 2] 0]}]
+    }
+    return $finger_pitches($cell,$l)
+}
+
+# met3 tracks 0.8 um apart from y upward, one for each net, returned as a dict of heights
+# Each track is drawn by draw_tracks, once its stubs and columns are placed, from the first of
+# them to the last, so that no track runs on where nothing lands.
+proc channel {nets y} {
+    global spans
+    set heights {}
+    foreach net $nets {
+        dict set heights $net $y
+        set spans([format %.3f $y]) {}
+        set y [expr {$y + 0.8}]
+    }
+    return $heights
+}
+
+proc reach {y x} {
+    global spans
+    lappend spans([format %.3f $y]) $x
+}
+
+proc draw_tracks {} {
+    global spans
+    foreach y [array names spans] {
+        set xs $spans($y)
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$y - 0.23}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] [expr {$y + 0.23}]
+    }
+}
+
+# a met2 stub from y_from to a track, with its via2
+proc drop {x y_from y_track} {
+    set end [expr {$y_track > $y_from ? $y_track + 0.14 : $y_track - 0.14}]
+    rect metal2 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] $end
+    via via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
+    reach $y_track $x
+}
+
+# a source or drain stripe carried to a track from its end nearer the track
+proc stripe_to {x y h y_track} {
+    set sign [expr {$y_track > $y ? 1 : -1}]
+    set end [expr {$y + $sign * ($h - 0.06)}]
+    set start [expr {$y + $sign * max($h - 0.38, 0.06 - $h)}]
+    via via1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] $end
+    drop $x $start $y_track
+}
+
+# a source stripe tied from its lower end to the ring below it, whose met1 is the row's rail
+proc tie {x y h hy} {
+    set start [expr {$y - max($h - 0.38, 0.06 - $h)}]
+    via via1 [expr {$x - 0.13}] [expr {$y - $h + 0.06}] [expr {$x + 0.13}] $start
+    rect metal2 [expr {$x - 0.13}] [expr {$y - $hy - 0.19}] [expr {$x + 0.13}] $start
+    via via1 [expr {$x - 0.13}] [expr {$y - $hy - 0.13}] [expr {$x + 0.13}] [expr {$y - $hy + 0.13}]
+}
+
+# met4 from y1 to y2 with a via3 onto each track it names
+proc column {x y1 y2 tracks} {
+    rect metal4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
+    foreach y $tracks {
+        via via3 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+        reach $y $x
+    }
+}
+
+# a kit transistor whose ring sits on a met1 rail at y = rail, with gate bars above and below
+# joined by met2 risers beyond the ring, from x = left on; returns its centre, half sizes,
+# stripes, risers and outer edges
+proc device {name cell w l fingers left rail} {
+    set p [finger_pitch $cell $l]
+    lassign [half_size $cell w $w l $l nf $fingers] hx hy
+    set reach [expr {$hx + 0.9}]
+    set x [expr {$left + $reach + 0.05}]
+    set y [expr {$rail + $hy}]
+    place $name $cell $x $y w $w l $l nf $fingers viagb 100
+    set h [expr {$w / 2.0}]
+    foreach sign {1 -1} {
+        rect metal1 [expr {$x - $reach - 0.05}] [expr {$y + $sign * ($h + 0.16)}] \
+            [expr {$x + $reach + 0.05}] [expr {$y + $sign * ($h + 0.39)}]
+        foreach end {1 -1} {
+            set outer [expr {$x + $end * $reach}]
+            set inner [expr {$x + $end * ($reach - 0.4)}]
+            via via1 $inner [expr {$y + $sign * ($h + 0.145)}] $outer [expr {$y + $sign * ($h + 0.405)}]
+            rect metal2 $inner [expr {$y - $h - 0.45}] $outer [expr {$y + $h + 0.45}]
+        }
+    }
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set stripes {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend stripes [expr {$first + $i * $p}]
+    }
+    return [dict create x $x y $y h $h hx $hx hy $hy stripes $stripes \
+        risers [list [expr {$x - $reach + 0.2}] [expr {$x + $reach - 0.2}]] \
+        edges [list [expr {$x - $reach - 0.05}] [expr {$x + $reach + 0.05}]]]
+}
+
+# devices of the table device(KIND) placed left to right on one rail, each stored in dev(NAME);
+# returns the row's right edge
+proc device_row {names kinds left rail} {
+    global device dev gap
+    foreach name $names kind $kinds {
+        lassign $device($kind) cell w l fingers
+        set dev($name) [device $name $cell $w $l $fingers $left $rail]
+        set left [expr {[lindex [dict get $dev($name) edges] 1] + $gap}]
+    }
+    return [expr {$left - $gap}]
+}
+
+# the highest ring top of the named devices
+proc devices_top {names} {
+    global dev
+    set y -1e9
+    foreach name $names {
+        set y [expr {max($y, [dict get $dev($name) y] + [dict get $dev($name) hy])}]
+    }
+    return $y
+}
+
+# one n-well over a row of pfets, which closes the gaps between their own wells
+proc well {names} {
+    global dev
+    set first $dev([lindex $names 0])
+    set last $dev([lindex $names end])
+    rect nwell [expr {[dict get $first x] - [dict get $first hx] - 0.265}] \
+        [expr {[dict get $first y] - [dict get $first hy] - 0.265}] \
+        [expr {[dict get $last x] + [dict get $last hx] + 0.265}] [expr {[devices_top $names] + 0.265}]
+}
+
+proc device_stripe {device index y_track} {
+    stripe_to [lindex [dict get $device stripes] $index] [dict get $device y] [dict get $device h] $y_track
+}
+
+proc device_tie {device index} {
+    tie [lindex [dict get $device stripes] $index] [dict get $device y] [dict get $device h] [dict get $device hy]
+}
+
+proc device_gate {device side y_track} {
+    drop [lindex [dict get $device risers] [expr {$side eq "left" ? 0 : 1}]] [dict get $device y] $y_track
+}
+
+# a row of two-finger units that share their sources, with a dummy finger at each end
+# Each unit's middle stripe is its drain. The sources and both dummies go to the ring below, each
+# dummy's gate through its own lower contact, and the gate bar over the units leaves upward over
+# the source next to the last unit, where no drain rises.
+proc unit_row {name cell w l units left rail} {
+    set fingers [expr {2 * $units + 2}]
+    set p [finger_pitch $cell $l]
+    lassign [half_size $cell w $w l $l nf $fingers] hx hy
+    set x [expr {$left + $hx}]
+    set y [expr {$rail + $hy}]
+    place $name $cell $x $y w $w l $l nf $fingers viagb 100
+    set h [expr {$w / 2.0}]
+    set first [expr {$x - $fingers * $p / 2.0}]
+    set last [expr {$first + $fingers * $p}]
+    set drains {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$first + $i * $p}]
+        if {$i % 2 == 0 && $i > 0 && $i < $fingers} {
+            lappend drains $xs
+        } else {
+            tie $xs $y $h $hy
+        }
+    }
+    foreach xs [list $first $last] sign {1 -1} {
+        set xg [expr {$xs + $sign * ($p / 2.0 + 0.1)}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y - $h - 0.39}] [expr {$xs + 0.115}] [expr {$y - $h}]
+        rect metal1 [expr {$xs - $sign * 0.115}] [expr {$y - $h - 0.39}] $xg [expr {$y - $h - 0.16}]
+    }
+    rect metal1 [expr {$first + $p + 0.1}] [expr {$y + $h + 0.16}] [expr {$last - $p - 0.1}] [expr {$y + $h + 0.39}]
+    set gate [expr {$last - 3 * $p}]
+    via via1 [expr {$gate - 0.13}] [expr {$y + $h + 0.145}] [expr {$gate + 0.13}] [expr {$y + $h + 0.405}] x
+    return [dict create x $x y $y h $h hx $hx hy $hy drains $drains gate $gate gate_y [expr {$y + $h + 0.275}] \
+        edges [list $left [expr {$x + $hx}]]]
+}
