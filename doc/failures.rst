@@ -643,3 +643,17 @@ and keeps the gain margin where it was. Redrawn with those sizes, the same sweep
 2.82 dB (ss, 1.35 V, -40 C), flat_lp 2.72 dB (ff, 1.65 V, -40 C), gain_lp 14.51 dB (ff, 1.35 V, 85 C)
 and a worst S11 of -11.55 dB (ss, 1.65 V, 85 C), with igd_core and igd_driver extracted and the
 other two cells from their schematics.
+
+Schematic copies reading low against the drawn driver
+-----------------------------------------------------
+
+With igd_driver drawn, the model bench at ss (``signoff sim signoff/igloo_drive.toml model --corner
+ss``) gave err_lp_db = 0.42 dB against the 0.5 dB row, where the CI run before the driver was drawn
+gave 0.28 dB. The sparam and sparam_sch benches at ss, 1.35 V, -40 C put the renamed schematic
+copies 0.38 dB below the extracted cells in small-signal gain. The schematic wrote the driver's
+replica as one device of four fingers (W 18 um, nf 4), while the layout draws four single fingers,
+which the merged extraction writes as one finger repeated by m. The kit's model biases the two forms
+differently, as it did for the core's replicas (entry above), so the copies ran the driver at a
+lower current than the extracted cell. The replica is now one 4.5 um finger repeated by mult, and
+the copies carry the drawn driver's wire loads (spice/igd_driver_wires.spice), which cut the gain
+difference at that point to 0.27 dB.

@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
 T {its own instance for mismatch} 540 60 0 0 0.2 0.2 {}
 T {bias} 860 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=18 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=4.5 nf=1 mult=4
+ad="'W * 0.145'"
+pd="'W + 0.29'"
+as="'W * 0.145'"
+ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -247,4 +247,4 @@ C {devices/lab_pin.sym} 1920 630 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l81 lab=vss}
 T {releases the short once the bias is ready. bias_ready is held low while en is low, so no series device on en is needed,
 and a stack of two left a node that the disable edge pulled below vss} 1940 720 0 0 0.2 0.2 {}
-T {RF devices are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout} 0 -250 0 0 0.2 0.2 {}
+T {RF devices and the replica are one finger repeated by mult, not nf fingers, so that each finger keeps the kit's own body resistors as in the extracted layout and the replica biases the pair as drawn} 0 -250 0 0 0.2 0.2 {}
