@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 670 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l4 lab=vss}
-T {8 x 2 um, 20 uA, as long as M2} 240 740 0 0 0.2 0.2 {}
+T {20 uA, as long as M2} 240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M2 L=2 W=8 nf=2 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 520 670 0 0 {name=l5 lab=reference_drain}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l8 lab=vss}
-T {4 x M1, 80 uA into the pfet diode. Its drain follows the supply, and at 2 um the current moves 2.6% from 1.35 to 1.65 V at tt against 3.7% at 1 um} 540 740 0 0 0.2 0.2 {}
+T {80 uA into the pfet diode. Its drain follows the supply, and at 2 um the current moves 2.6% from 1.35 to 1.65 V at tt against 3.7% at 1 um} 540 740 0 0 0.2 0.2 {}
 T {80 uA rather than 20 so the mirror gate, which carries 250 units, recovers quickly when the output switches close} 540 770 0 0 0.2 0.2 {}
 T {pfet mirror, 8 x 0.5 um and 4 uA a unit} 460 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M3 L=0.5 W=8 nf=2 mult=20
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l29 lab=mirror_drv}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l30 lab=en_b}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l31 lab=ib_drv}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l32 lab=vdd}
-T {70 units, mult follows M4; 0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
+T {0.15 um would leak about 0.1 uA at 85 C} 840 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M9 L=0.25 W=2 nf=1 mult=119
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,7 +157,6 @@ C {devices/lab_pin.sym} 1120 270 0 0 {name=l33 lab=mirror_main}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l34 lab=en_b}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l35 lab=ib_main}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l36 lab=vdd}
-T {119 units, mult follows M5} 1140 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=M11 L=0.25 W=2 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,7 +171,7 @@ C {devices/lab_pin.sym} 1420 470 0 0 {name=l41 lab=mirror_aux}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l42 lab=aux_off}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l43 lab=ib_aux}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l44 lab=vdd}
-T {10 units, stops ib_aux while aux_off is high, which en low also sets. A second switch on en_b in series left a node between them that the supply kick at the disable edge charged to 2.1 V} 1440 540 0 0 0.2 0.2 {}
+T {stops ib_aux while aux_off is high, which en low also sets. A second switch on en_b in series left a node between them that the supply kick at the disable edge charged to 2.1 V} 1440 540 0 0 0.2 0.2 {}
 T {replica level shifts} 1800 -20 0 0 0.3 0.3 {}
 T {ib_drv and ib_main feed the tops of the replica stacks in igd_driver and igd_core. Each top sits one resistor drop above its replica gate, which keeps the replica cascode saturated up to 1.65 V} 1800 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=Rshift_main W=0.69 L=2.07 model=res_high_po spiceprefix=X mult=1}
@@ -210,7 +209,7 @@ C {devices/lab_pin.sym} 920 670 0 0 {name=l145 lab=pmos_gate}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l146 lab=en}
 C {devices/lab_pin.sym} 920 730 0 0 {name=l147 lab=reference_drain}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l148 lab=vss}
-T {16 x 0.15 um, opens M2's drain while en is low. iref stays on its diode M1 at its working voltage, with its 20 uA from the reference source and none from vdd, so the mirror starts without first recharging iref} 940 740 0 0 0.2 0.2 {}
+T {opens M2's drain while en is low. iref stays on its diode M1 at its working voltage, with its 20 uA from the reference source and none from vdd, so the mirror starts without first recharging iref} 940 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M13 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -225,7 +224,7 @@ C {devices/lab_pin.sym} 1220 670 0 0 {name=l149 lab=pmos_gate}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l150 lab=iref}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l152 lab=vss}
-T {0.42 x 2 um, about 1 uA from iref in every state. While M12 is open it holds the mirror gate one subthreshold gate voltage below vdd, so the gate has less to fall at the enable edge} 1240 740 0 0 0.2 0.2 {}
+T {about 1 uA from iref in every state. While M12 is open it holds the mirror gate one subthreshold gate voltage below vdd, so the gate has less to fall at the enable edge} 1240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,7 +267,7 @@ C {devices/lab_pin.sym} 1520 870 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l194 lab=en}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l195 lab=mirror_aux}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l196 lab=vdd}
-T {1 x 0.15 um each, hold the nodes between the mirror and its switches at vdd while en is low. Left alone, they rose to 1.95 V on the supply kick at the disable edge} 900 950 0 0 0.2 0.2 {}
+T {hold the nodes between the mirror and its switches at vdd while en is low. Left alone, they rose to 1.95 V on the supply kick at the disable edge} 900 950 0 0 0.2 0.2 {}
 T {start-up} 1860 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=M19 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -298,7 +297,7 @@ C {devices/lab_pin.sym} 1920 770 0 0 {name=l157 lab=boost_stack}
 C {devices/lab_pin.sym} 1880 800 0 0 {name=l158 lab=en}
 C {devices/lab_pin.sym} 1920 830 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1920 800 0 0 {name=l160 lab=vss}
-T {4 x 0.5 um each, pull the mirror gate down from the enable edge until the bias is ready. The gate holds about 3 pF even with its devices off, so M2 alone needs some 20 ns to bring it from vdd.
+T {pull the mirror gate down from the enable edge until the bias is ready. The gate holds about 3 pF even with its devices off, so M2 alone needs some 20 ns to bring it from vdd.
 The mirror overshoots meanwhile, and M14 with it, so bias_ready waits for vb_drv to pass its final value} 1940 850 0 0 0.2 0.2 {}
 T {bias ready} 1760 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M14 L=0.5 W=8 nf=2 mult=14
@@ -359,7 +358,7 @@ C {devices/lab_pin.sym} 1820 270 0 0 {name=l165 lab=bias_low}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l166 lab=vb_drv}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l168 lab=vss}
-T {two 4.5 um fingers, half the driver replica, 128 uA at the final vb_drv. bias_ready rises with vb_drv 27 to 59 mV below its final value and falls again 37 to 93 mV below it.} 1840 340 0 0 0.2 0.2 {}
+T {half the driver replica, 128 uA at the final vb_drv. bias_ready rises with vb_drv 27 to 59 mV below its final value and falls again 37 to 93 mV below it.} 1840 340 0 0 0.2 0.2 {}
 T {A single 4.5 um finger does not match, since the kit's model gives it 0.85 to 1.35 times a replica finger's current} 1840 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -375,7 +374,7 @@ C {devices/lab_pin.sym} 2120 70 0 0 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l170 lab=en}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l171 lab=bias_low}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l172 lab=vdd}
-T {1 x 0.15 um, holds bias_low high while en is low, when M14 and M15 are both off} 2140 30 0 0 0.2 0.2 {}
+T {holds bias_low high while en is low, when M14 and M15 are both off} 2140 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=M17 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -404,7 +403,7 @@ C {devices/lab_pin.sym} 2420 270 0 0 {name=l177 lab=bias_ready}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l178 lab=bias_low}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l180 lab=vss}
-T {inverter, 4 and 0.5 x 0.15 um, so that bias_ready rises quickly at ss. bias_low rests at 0.08 to 0.26 V once ready} 2440 340 0 0 0.2 0.2 {}
+T {inverter, so that bias_ready rises quickly at ss. bias_low rests at 0.08 to 0.26 V once ready} 2440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
