@@ -22,7 +22,8 @@ COMMON_MODE = {
 CASCODE_GATE = "xdut.xcore.cascode_gate"
 FLAT_BAND = (2.2e9, 2.7e9, 51)
 MATCH_BAND = (2.4e9, 2.5e9, 11)
-DRIVER = ("xdut.xdriver.xm1", "xdut.xdriver.xm2")
+# the driver pair by its nets, as drain, gate and source, so that schematic and extracted names both serve
+DRIVER = (("xdut.dp", "xdut.gp_drv", "vss"), ("xdut.dn", "xdut.gn_drv", "vss"))
 SUPPLY_ENDS = {"low": 1.35, "high": 1.65}
 ENABLE_EDGE = 1e-9
 IDLE_WINDOW = 20e-9
@@ -178,7 +179,9 @@ def peak(folder):
             raise measure.MeasureError(f"no {kind} device in the deck")
         print(f"worst {kind} pair: {worst_name}")
         emit(f"vmax_{kind}", worst_value)
-    driver = [nets for _, name, nets in found if name in DRIVER]
+    driver = [side for side in DRIVER
+              if any(kind == "1v8" and nets[1] == side[1] and {nets[0], nets[2]} == {side[0], side[2]}
+                     for kind, _, nets in found)]
     if len(driver) != len(DRIVER):
         raise measure.MeasureError("the driver pair is not in the deck")
     for figure, terminal in (("vgd_driver", 0), ("vgs_driver", 2)):
