@@ -141,7 +141,7 @@ def test_loop_figures_of_known_loops(ngspice, capsys):
 def figures(capsys, folder, bench):
     assert post.main([bench, "--folder", str(folder)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
 
 
 def test_disabled_currents_and_reference_pin(ngspice, capsys):
@@ -241,3 +241,38 @@ def test_levels_without_a_bias_fail(tmp_path):
     write_levels(tmp_path / "levels.raw", 1.2, 1.1, 0.55, 0.41)
     assert post.main(["levels", "--folder", str(tmp_path)]) == 1
 
+
+
+PEAK_DECK = """peak case with the driver pair named as an extraction names it
+.subckt igloo_drive rf_out vss
+x0 dp gp_drv vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 mult=34 m=34
+x4 dn gn_drv vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 mult=34 m=34
+x9 rf_out dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+.ends
+xdut rf_out vss igloo_drive
+.end
+"""
+
+
+def test_peak_finds_the_driver_pair_by_its_nets(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(PEAK_DECK)
+    time = np.arange(0, 320e-9, 10e-12)
+    carrier = np.sin(2 * np.pi * measure.F0 * time)
+    columns = {"time": time, "v(rf_out)": 2.0 * carrier, "v(vss)": 0 * time, "v(xdut.dp)": 1.2 + 0.6 * carrier,
+               "v(xdut.dn)": 1.2 - 0.6 * carrier, "v(xdut.gp_drv)": 0.7 - 0.5 * carrier,
+               "v(xdut.gn_drv)": 0.7 + 0.5 * carrier}
+    lines = ["Title: t", "Date: x", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(columns)}", f"No. Points: {len(time)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(columns)]
+    lines.append("Values:")
+    for row in range(len(time)):
+        lines.append(f" {row}\t" + "\n\t".join(f"{column[row]:.12g}" for column in columns.values()))
+    (tmp_path / "peak.raw").write_text("\n".join(lines) + "\n")
+    found = figures(capsys, tmp_path, "peak")
+    assert found["vgd_driver"] == pytest.approx(1.2 + 0.6 - (0.7 - 0.5), abs=2e-3)
+    assert found["vgs_driver"] == pytest.approx(1.2, abs=2e-3)
+    assert found["vgate_driver_v"] == pytest.approx(0.5, abs=2e-3)
+    assert found["vmax_5v0"] == pytest.approx(2.6, abs=2e-3)
+    assert found["mode_up_ns"] == 0
+    (tmp_path / "run.sp").write_text(PEAK_DECK.replace("x4 dn gn_drv", "x4 dn gp_drv"))
+    assert post.main(["peak", "--folder", str(tmp_path)]) == 1
