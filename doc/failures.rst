@@ -657,3 +657,20 @@ differently, as it did for the core's replicas (entry above), so the copies ran 
 lower current than the extracted cell. The replica is now one 4.5 um finger repeated by mult, and
 the copies carry the drawn driver's wire loads (spice/igd_driver_wires.spice), which cut the gain
 difference at that point to 0.27 dB.
+
+Start-up slowed by the drawn bias and driver
+--------------------------------------------
+
+With all four cells drawn, ``signoff sim signoff/igloo_drive.toml tracking --corner ss,ff --samples
+0`` gave bias_startup = 45.98 ns at ss, 1.35 V, -40 C against the 45 ns row (the drawn bias with the
+driver's schematic gave 44.38 ns, and the layout of igd_bias had already been trimmed from 46.73 ns
+by shortening the tracks of the comparator and the mirror gate). The waveform showed why. The
+start-up pull-down holds the mirror gate low until bias_ready rises, and the comparator's own
+reference units are mirror units, so while the mirror is boosted the comparator trips late: at that
+point bias_ready rose at 34 ns with vb_drv at 0.91 V, 6 % above its final 0.857 V, and vb_drv then
+took 12 ns to fall within 1 %. Fewer reference units make the comparator trip before the overshoot.
+On copies of the extracted cells at the same point, 13, 12, 11 and 10 units (against 14) gave 44.63,
+43.43, 42.28 and 41.18 ns, and 8 gave 39.08 ns. The mirror array of igd_bias is drawn in three equal rows, so
+its unit count must be a multiple of three, and of these counts only 8 gives one (231 units). The
+design takes 8, so bias_ready now rises at 0.38 of M15's final current where it rose at 0.56, and the
+layout script stops with an error on a count that does not fill its rows.

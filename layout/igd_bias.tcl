@@ -16,7 +16,7 @@ set resistor(shift_drv)  {sky130_fd_pr__res_high_po_0p69 0.69 6}
 set resistor(sink_drv)   {sky130_fd_pr__res_high_po_0p69 0.69 26}
 
 # mirror units of two fingers for each drain, and switch fingers for each output
-set units {diode_drain 20 mirror_drv 70 mirror_main 119 mirror_aux 10 bias_low 14 hysteresis 4}
+set units {diode_drain 20 mirror_drv 70 mirror_main 119 mirror_aux 10 bias_low 8 hysteresis 4}
 set comparator_units {bias_low hysteresis}
 set mirror_rows 3
 set switches {
@@ -83,6 +83,9 @@ foreach {net count} $units {
 }
 set half [lmap key [lsort -real -index 0 $keys] {lindex $key 1}]
 set order [concat $half $centre [lreverse $half]]
+if {[llength $order] % $mirror_rows} {
+    error "[llength $order] mirror units do not fill $mirror_rows equal rows"
+}
 set per_row [expr {[llength $order] / $mirror_rows}]
 
 set mirror_nets [list pmos_gate {*}[dict keys $units]]

@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1920 800 0 0 {name=l160 lab=vss}
 T {pull the mirror gate down from the enable edge until the bias is ready. The gate holds about 3 pF even with its devices off, so M2 alone needs some 20 ns to bring it from vdd.
 The mirror overshoots meanwhile, and M14 with it, so bias_ready waits for vb_drv to pass its final value} 1940 850 0 0 0.2 0.2 {}
 T {bias ready} 1760 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M14 L=0.5 W=8 nf=2 mult=14
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M14 L=0.5 W=8 nf=2 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 1820 70 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l162 lab=pmos_gate}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l163 lab=bias_low}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l164 lab=vdd}
-T {14 units, 56 uA, and with M28 18 units, 72 uA, 0.56 of what M15 carries at the final vb_drv} 1840 30 0 0 0.2 0.2 {}
+T {8 units, 32 uA, and with M28 12 units, 48 uA, 0.38 of what M15 carries at the final vb_drv, so that the boost ends before vb_drv overshoots at ss, 1.35 V, -40 C. The mirror array needs a count of units that fills its three rows} 1840 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 100 0 0 {name=M28 L=0.5 W=8 nf=2 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
