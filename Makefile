@@ -71,6 +71,12 @@ figures: $(DRAWN:%=doc/figures/%_layout.png)
 doc/figures/%_layout.png: build/gds/%.gds build/xschem/%.spice layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/$*.gds build/xschem/$*.spice $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
+# one run of each main bench at tt, 1.5 V, 27 C, with no supply or temperature sweep and no mismatch
+quick: netlists extract
+	@signoff sim signoff/igloo_drive.toml $(QUICK) --corner tt --at vdd=1.5 --at temp=27 --samples 0 --out build/quick > build/quick.log; \
+	  status=$$?; $(PYTHON) -m igloo.report --brief --values build/quick/spec/values.csv || { cat build/quick.log; exit 1; }; \
+	  tail -n 1 build/quick.log; exit $$status
+
 # the datasheet's curves: the model and the s-parameters at each corner's own supply and temperature
 curves: netlists extract
 	signoff sim signoff/igloo_drive.toml model --corner tt,ss,ff --out build/curves/model
