@@ -9,7 +9,7 @@ BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_lo
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all quick netlists layout extract lef figures curves tt schematic test pytest signoff verdicts loadpull crossed clean
+.PHONY: all quick netlists layout extract lef figures curves tt schematic test pytest signoff verdicts loadpull crossed lpstudy clean
 
 all: quick
 
@@ -87,6 +87,10 @@ loadpull: netlists
 # each block's shortest bench at four corners that cross process, passives, supply and temperature
 crossed: netlists extract
 	$(PYTHON) -m igloo.crossed
+
+# low-power options against high power at 6 dB below its output at 3 dBm, each drawn and extracted in a copy
+lpstudy:
+	$(PYTHON) -m igloo.lp_study
 
 pytest:
 	$(PYTHON) -m pytest -q tests
