@@ -9,7 +9,7 @@ BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_lo
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
-.PHONY: all quick netlists symbols layout extract lef figures curves tt schematic docs test pytest signoff verdicts loadpull crossed clean
+.PHONY: all quick netlists symbols layout extract lef figures curves tt schematic docs test pytest signoff verdicts loadpull crossed lpstudy clean
 
 all: quick
 
@@ -100,6 +100,10 @@ loadpull: netlists
 # each block's shortest bench at four corners that cross process, passives, supply and temperature
 crossed: netlists extract
 	$(PYTHON) -m igloo.crossed
+
+# low-power options against high power at 6 dB below its output at 3 dBm, each drawn and extracted in a copy
+lpstudy:
+	$(PYTHON) -m igloo.lp_study
 
 # the README's and the datasheet's tables, from a finished run of the whole configuration in RUN_ROOT
 RUN_ROOT ?= .
