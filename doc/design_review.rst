@@ -230,9 +230,9 @@ recorded figures. The points themselves are in the first table, the reviewer's c
        loses about 7 dB of gain against 0.84 dB of gain_lp margin.
      - blocks the low-power budget, so the detector loop would save no power
      - A low-power mode with a higher load on the main pair is studied first, and the loop is built
-       only on one that saves power. Runs on the extracted core with every low-power lever found at
-       most a few percent of saving within the specification's rows, so the loop is not built and its
-       rows left the locked limits.
+       only on one that saves power. ``make lpstudy`` (doc/lp_study.rst) found that the best option
+       saves 10.1 % at tt and misses flat_lp at ff, so the loop is not built and its rows left the
+       locked limits.
      - signoff/pending (power_detector_loop)
    * - DR-20
      - At 32 MHz the loop moves the mode 5.6 to 6.6 clock periods after a drive step, against a budget
