@@ -358,9 +358,23 @@ def rst_comment(text):
     return f".. {text}"
 
 
+def verdicts(run):
+    """Each configuration's verdict in the signoff folder that holds run, as "NAME: SIGNOFF VERDICT"."""
+    found = []
+    for report in sorted(Path(run).parent.glob("*/report.json")):
+        try:
+            data = json.loads(report.read_text())
+            found.append(f"{data['name']} SIGNOFF {data['verdict']}")
+        except (OSError, ValueError, KeyError) as error:
+            raise MeasureError(f"cannot read the verdict in {report}: {error}") from error
+    if not found:
+        raise MeasureError(f"no report.json beside {run}")
+    return found
+
+
 def write_documents(config, run, label, readme, datasheet, lef_paths):
     values_csv = Path(run) / "spec" / "values.csv"
-    heading = f"From {label}."
+    heading = f"From {label}, in which {', '.join(verdicts(run))}."
     replace_block(readme, "results", f"{heading}\n\n{readme_table(config, values_csv)}", markdown_comment)
     replace_block(datasheet, "results", f"{heading}\n\n{datasheet_table(config, values_csv)}", rst_comment)
     replace_block(datasheet, "model", f"{heading}\n\n{model_tables(run)}", rst_comment)

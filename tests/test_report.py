@@ -164,3 +164,12 @@ def test_fill_takes_spans_worsts_and_point_figures(tmp_path):
         report.fill("{figure:quiescent/tt/nothing}", tmp_path, measured, specs)
     with pytest.raises(MeasureError):
         report.fill("{figure:quiescent/ss/iq_ma}", tmp_path, measured, specs)
+
+
+def test_verdicts_of_every_configuration_and_none_fails(tmp_path):
+    for name, verdict in (("igloo_drive", "PASS"), ("igd_core", "OPEN")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "report.json").write_text(json.dumps({"name": name, "verdict": verdict}))
+    assert report.verdicts(tmp_path / "igloo_drive") == ["igd_core SIGNOFF OPEN", "igloo_drive SIGNOFF PASS"]
+    with pytest.raises(MeasureError):
+        report.verdicts(tmp_path / "nothing" / "here")
