@@ -5,9 +5,8 @@ import pytest
 
 from igloo import lp_study
 from igloo.measure import MeasureError
-from igloo.raw import vectors
 from igloo.report import values
-from tests.conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT, winding_impedances
 
 
 def test_supply_at_the_target_output():
@@ -103,35 +102,10 @@ def test_an_edit_that_finds_nothing_fails(tmp_path):
 
 
 def test_tapped_transformer_keeps_its_whole_windings(ngspice):
-    deck = f"""tapped T3 end to end at 2.4 GHz
-.include {ROOT / 'spice' / 'transformers.spice'}
-{lp_study.TAPPED}
-.param drive1 = 1
-x1 p1 ct1 n1 p2 tap n2 igd_xfmr_ct_tap l1=1.36n l2=1.56n lower=0.15
-rct ct1 0 1e12
-rtap tap 0 1e12
-rp1 p1 0 1e12
-rn1 n1 0 1e12
-rp2 p2 0 1e12
-rn2 n2 0 1e12
-i1 n1 p1 dc 0 ac {{drive1}}
-i2 n2 p2 dc 0 ac {{1 - drive1}}
-.control
-ac lin 1 2.4g 2.4g
-write first.raw
-alterparam drive1 = 0
-reset
-ac lin 1 2.4g 2.4g
-write second.raw
-.endc
-.end
-"""
-    folder = ngspice(deck)
-    one = vectors(folder / "first.raw")
-    two = vectors(folder / "second.raw")
-    z11 = (one["v(p1)"] - one["v(n1)"])[0]
-    z21 = (one["v(p2)"] - one["v(n2)"])[0]
-    z22 = (two["v(p2)"] - two["v(n2)"])[0]
+    z11, z21, z22 = winding_impedances(
+        ngspice, "tapped T3 end to end at 2.4 GHz",
+        f"{lp_study.TAPPED}\nx1 p1 ct1 n1 p2 tap n2 igd_xfmr_ct_tap l1=1.36n l2=1.56n lower=0.15",
+        "p1 ct1 n1 p2 tap n2")
     assert abs(z21.imag) / np.sqrt(z11.imag * z22.imag) == pytest.approx(0.7, abs=0.002)
     assert z11.imag / z11.real == pytest.approx(12, abs=0.02)
     assert z22.imag / z22.real == pytest.approx(12, abs=0.02)

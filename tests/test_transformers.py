@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from igloo.raw import vectors
-from tests.conftest import ROOT
+from tests.conftest import ROOT, winding_impedances
 
 PORTS = {
     "igd_xfmr_se_ct": "p1 n1 p2 ct2 n2",
@@ -23,30 +23,8 @@ def instances():
 @pytest.mark.parametrize("name, model, first, second", instances())
 def test_end_to_end_coupling_and_q(ngspice, name, model, first, second):
     nodes = PORTS[model]
-    leaks = "\n".join(f"r{node} {node} 0 1e12" for node in nodes.split())
-    deck = f"""{name} end to end at 2.4 GHz
-.include {ROOT / 'spice' / 'transformers.spice'}
-.param drive1 = 1
-x1 {nodes} {model} l1={first} l2={second}
-{leaks}
-i1 n1 p1 dc 0 ac {{drive1}}
-i2 n2 p2 dc 0 ac {{1 - drive1}}
-.control
-ac lin 1 2.4g 2.4g
-write first.raw
-alterparam drive1 = 0
-reset
-ac lin 1 2.4g 2.4g
-write second.raw
-.endc
-.end
-"""
-    folder = ngspice(deck)
-    one = vectors(folder / "first.raw")
-    two = vectors(folder / "second.raw")
-    z11 = (one["v(p1)"] - one["v(n1)"])[0]
-    z21 = (one["v(p2)"] - one["v(n2)"])[0]
-    z22 = (two["v(p2)"] - two["v(n2)"])[0]
+    z11, z21, z22 = winding_impedances(ngspice, f"{name} end to end at 2.4 GHz",
+                                       f"x1 {nodes} {model} l1={first} l2={second}", nodes)
     coupling = abs(z21.imag) / np.sqrt(z11.imag * z22.imag)
     assert coupling == pytest.approx(0.7, abs=0.002)
     assert z11.imag / z11.real == pytest.approx(12, abs=0.02)
