@@ -11,12 +11,13 @@ from igloo.measure import MeasureError, worst
 
 CORNERS = ("tt", "ss", "ff")
 PINS = [
-    ("rf_in", "input", "50 ohm single-ended, through a shielded pad and T1. S11 from 2.4 to 2.5 GHz "
-     "{span:s11_hp} (high power) and {span:s11_lp} (low power)", "the driver's gates are shorted to their centre tap"),
+    ("rf_in", "input", "50 ohm single-ended, through a shielded pad and T1. The greatest S11 from 2.4 to 2.5 GHz is "
+     "{span:s11_hp} over the corners in high power and {span:s11_lp} in low power",
+     "the driver's gates are shorted to their centre tap"),
     ("rf_in_ret", "input", "return of T1's primary and the pad's shield, tied on the board to the source's ground",
      "as enabled"),
-    ("rf_out", "output", "50 ohm single-ended, from T3 and a 0.2 pF pad, returned through vss. S22 from 2.4 to "
-     "2.5 GHz {span:s22_hp} (high power) and {span:s22_lp} (low power)", "no output"),
+    ("rf_out", "output", "50 ohm single-ended, from T3 and a 0.2 pF pad, returned through vss. The greatest S22 from "
+     "2.4 to 2.5 GHz is {span:s22_hp} over the corners in high power and {span:s22_lp} in low power", "no output"),
     ("en", "input", "CMOS, high enables. The main bias turns on at {span:en_rise} of vdd while en rises and off at "
      "{span:en_fall} while it falls. rf_out is within 1 dB of its final amplitude {span:turn_on} after en rises "
      "(high power, 3 dBm)", "low"),
@@ -26,9 +27,10 @@ PINS = [
     ("iref", "input", "20 uA from an external reference, sunk by a diode-connected nfet at {span:iref_on}. The rows "
      "are held at 20 uA only", "{figure:disabled/tt_temp_27_vdd_1.65/iref_off_v} V, still sinking "
      "{figure:disabled/tt_temp_27_vdd_1.65/iref_off_ua} uA (tt, 1.65 V, 27 C)"),
-    ("vdd", "supply", "1.35 to 1.65 V. Low-power idle {figure:quiescent/tt/iq_ma} mA and high-power mode at 3 dBm "
-     "{figure:function/tt/psupply_mw} mW (tt, 1.5 V, 27 C). Decoupled on chip, reached through 1 nH and "
-     "0.1 ohm of bond wire", "{span:ioff_corners} over every corner, supply and temperature"),
+    ("vdd", "supply", "1.35 to 1.65 V. Idle current {figure:quiescent/tt/iq_ma} mA in low-power mode, and "
+     "{figure:function/tt/psupply_mw} mW of supply power in high-power mode at 3 dBm (tt, 1.5 V, 27 C). Decoupled "
+     "on chip, reached through 1 nH and 0.1 ohm of bond wire", "{span:ioff_corners} over every corner, supply and "
+     "temperature"),
     ("vss", "ground", "chip ground, down-bonded (0.1 nH and 0.05 ohm in the benches)", "as enabled"),
 ]
 POINTS = [
@@ -215,6 +217,15 @@ def simple_table(header, body):
     return "\n".join([rule, text(header), rule] + [text(line) for line in body] + [rule])
 
 
+def list_table(header, body):
+    """An RST list-table, whose cells wrap."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + body:
+        lines.append(f"   * - {line[0]}")
+        lines += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(lines)
+
+
 def model_records(folder):
     """The model's records of one run, per corner and mode, read from each corner's model.json."""
     records = {}
@@ -331,7 +342,7 @@ def pin_table(config, run):
     specs = {spec["name"]: spec for spec in rows(config)}
     body = [[pin, direction, fill(text, run, measured, specs), fill(disabled, run, measured, specs)]
             for pin, direction, text, disabled in PINS]
-    return simple_table(["Pin", "Direction", "Levels, range and load", "While disabled"], body)
+    return list_table(["Pin", "Direction", "Levels, range and load", "While disabled"], body)
 
 
 def points_table(run):
