@@ -345,8 +345,13 @@ def pin_table(config, run):
     return list_table(["Pin", "Direction", "Levels, range and load", "While disabled"], body)
 
 
+def place(point):
+    """A run folder's point as the values file writes it, ss_temp_85_vdd_1.35 as ss temp=85 vdd=1.35."""
+    return re.sub(r"_(temp|vdd|lgnd)_", r" \1=", point)
+
+
 def points_table(run):
-    body = [[f"{bench} at {point}", name, number(point_figure(run, bench, point, name)), meaning]
+    body = [[f"{bench} at {place(point)}", name, number(point_figure(run, bench, point, name)), meaning]
             for bench, point, name, meaning in POINTS]
     return simple_table(["Bench and point", "Figure", "Value", "Meaning"], body)
 

@@ -173,3 +173,8 @@ def test_verdicts_of_every_configuration_and_none_fails(tmp_path):
     assert report.verdicts(tmp_path / "igloo_drive") == ["igd_core SIGNOFF OPEN", "igloo_drive SIGNOFF PASS"]
     with pytest.raises(MeasureError):
         report.verdicts(tmp_path / "nothing" / "here")
+
+
+def test_place_of_a_run_folder():
+    assert report.place("ss_lgnd_0.3n_temp_-40_vdd_1.35") == "ss lgnd=0.3n temp=-40 vdd=1.35"
+    assert report.place("tt") == "tt"
