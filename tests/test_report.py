@@ -138,13 +138,13 @@ def test_model_tables_read_each_corner_and_fail_without_one(tmp_path):
 
 
 def test_lef_pins_from_the_lower_left_corner():
-    width, height, pins = report.lef_pins(CASES / "two_pins.lef")
+    width, height, pins = report.lef_pins(CASES / "two_pins_abstract.txt")
     assert (width, height) == (20.0, 30.0)
     assert pins == [("a", "met2", 1.0, 1.0), ("b", "met3", 19.0, 29.0)]
 
 
 def test_lef_without_size_or_with_a_garbled_number_fails(tmp_path):
-    text = (CASES / "two_pins.lef").read_text()
+    text = (CASES / "two_pins_abstract.txt").read_text()
     (tmp_path / "no_size.lef").write_text(text.replace("  SIZE 20.000 BY 30.000 ;\n", ""))
     (tmp_path / "garbled.lef").write_text(text.replace("RECT 8.000", "RECT 8.0x0"))
     for name in ("no_size.lef", "garbled.lef"):
