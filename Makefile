@@ -5,7 +5,7 @@ DRAWN := igd_core igd_driver igd_bias igd_enable
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_loop disabled
+BENCHES := function drive_hp drive_lp sparam quiescent peak cmz tracking bias_loop disabled levels
 QUICK := function drive_hp drive_lp sparam
 PYTHON ?= python3
 
