@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from igloo.measure import MeasureError
-from igloo.report import values
+from igloo.report import list_table, values
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/igloo_drive.toml"
@@ -530,12 +530,8 @@ def cells(values, digits=2):
     return [f"{value:.{digits}f}" for value in values]
 
 
-def list_table(headings, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+def table_lines(headings, rows):
+    return list_table(headings, rows).split("\n") + [""]
 
 
 def label(name, point):
@@ -650,7 +646,7 @@ def document(results, champion, base, commit, units):
     designs = [[name, OPTIONS_ALL[name], DESIGNS[name]] for name in DESIGNS]
     if "e" in OPTIONS_ALL:
         designs.append(["e", OPTIONS_ALL["e"], design_e(units, base)])
-    lines += list_table(["Option", "Name", "Change in the copy"], designs)
+    lines += table_lines(["Option", "Name", "Change in the copy"], designs)
     lines += ["Every switch is a kit device driven from aux_off through kit inverters (hp_on, and the buffered "
               "hp_gate and lp_gate), so that en low leaves every switch in its low-power state. Switches that see the output swing "
               "are nfet_g5v0d10v5, the others nfet_01v8.", "",
@@ -675,11 +671,11 @@ def document(results, champion, base, commit, units):
               "specification's 1.65 V and at -40 and 85 C at tt, 85 C at ss and -40 C at ff. The other figures are "
               "at the point named in each row (tt is 1.5 V and 27 C, ss 1.35 V and 85 C, ff 1.65 V and -40 C).", "",
               "Supply power at the target output", "---------------------------------", ""]
-    lines += list_table(["Option", "Point", "Copy", "pout_hp at 3 dBm (dBm)", "pae_hp at 3 dBm (%)", "Target (dBm)",
+    lines += table_lines(["Option", "Point", "Copy", "pout_hp at 3 dBm (dBm)", "pae_hp at 3 dBm (%)", "Target (dBm)",
                          "HP drive (dBm)", "HP supply (mW)", "LP drive (dBm)", "LP supply (mW)", "Saving (%)"],
                         supply_rows(results))
     lines += ["Low-power rows", "--------------", ""]
-    lines += list_table(["Option", "Point", "gain_lp (dB)", "pout_lp (dBm)", "pae_lp (%)", "flat_lp (dB)",
+    lines += table_lines(["Option", "Point", "gain_lp (dB)", "pout_lp (dBm)", "pae_lp (%)", "flat_lp (dB)",
                          "vpeak_1v8 (V)", "vpeak_5v0 (V)", "Outcome against the budget"], row_rows(results))
     lines += [f"Every figure above comes from one run of ``make lpstudy``, {runs} simulations by ``signoff sim`` in "
               f"the copies named in the first table, taken from the working tree on commit {commit}, with its "

@@ -139,6 +139,13 @@ def source(spec):
     return "extracted"
 
 
+def span(measured, spec):
+    """The least to the greatest of a row's values, with its unit, or its one value."""
+    found = [value for _, value in measured[spec["name"]]]
+    text = number(found[0]) if len(found) == 1 else f"{number(min(found))} to {number(max(found))}"
+    return f"{text} {spec.get('unit', '')}".strip()
+
+
 def summary(measured, spec):
     """Limit, figure, place, source and verdict of a row; the span of its values where it has no limit."""
     name = spec["name"]
@@ -153,11 +160,9 @@ def summary(measured, spec):
     if bounded(spec):
         value, where = worst_point(measured, name, spec)
         return [name, limit, f"{number(value)} {unit}".strip(), where, source(spec), verdict(spec, value)]
-    found = [value for _, value in measured[name]]
     places = list(dict.fromkeys(place for place, _ in measured[name]))
-    span = f"{number(min(found))} to {number(max(found))}" if len(found) > 1 else number(found[0])
     where = places[0] if len(places) == 1 else f"{len(places)} points"
-    return [name, limit, f"{span} {unit}".strip(), where, source(spec), "no limit"]
+    return [name, limit, span(measured, spec), where, source(spec), "no limit"]
 
 
 def readme_table(config, values_csv):
@@ -331,9 +336,7 @@ def fill(template, run, measured, specs):
         if kind == "worst":
             value, where = worst_point(measured, key, spec)
             return f"{number(value)} {unit}".strip() + f" ({where})"
-        found = [value for _, value in measured[key]]
-        text = number(found[0]) if len(found) == 1 else f"{number(min(found))} to {number(max(found))}"
-        return f"{text} {unit}".strip()
+        return span(measured, spec)
     return re.sub(r"\{(span|worst|figure):([^}]+)\}", replace, template)
 
 
@@ -375,7 +378,7 @@ def rst_comment(text):
 
 
 def verdicts(run):
-    """Each configuration's verdict in the signoff folder that holds run, as "NAME: SIGNOFF VERDICT"."""
+    """Each configuration's verdict in the signoff folder that holds run, as "NAME SIGNOFF VERDICT"."""
     found = []
     for report in sorted(Path(run).parent.glob("*/report.json")):
         try:
