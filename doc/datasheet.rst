@@ -66,7 +66,7 @@ From the run of .ci/run on a clean clone of commit 1b5614c, in which igd_bias SI
      - low
    * - mode
      - input
-     - CMOS, high selects high power. The auxiliary bias turns on at 0.480 to 0.574 of vdd and off at 0.314 to 0.494. rf_out is within 0.1 dB of its new amplitude 42.083 to 56.250 ns after mode rises and 4.167 to 12.917 ns after it falls (6 dBm, 1.65 V)
+     - CMOS, high selects high power. The auxiliary bias turns on at 0.480 to 0.574 of vdd and off at 0.314 to 0.494. At 6 dBm and 1.65 V, rf_out stays within 0.1 dB of its amplitude at 68 ns from 42.083 to 56.250 ns after mode rises, and of its amplitude at 18 ns from 4.167 to 12.917 ns after it falls. The output has not settled at either instant, because the auxiliary bias is still charging after a rise and the output is still recovering from a dip below its low-power amplitude after a fall, so it reaches 0.1 dB of its final amplitude later than these times
      - no effect
    * - iref
      - input

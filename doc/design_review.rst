@@ -199,6 +199,10 @@ recorded figures. The points themselves are in the first table, the reviewer's c
        modes saves no power.
      - See DR-19.
      - signoff/pending (power_detector_loop)
+   * - mode_up and mode_down time rf_out against its amplitude 68 ns after a rise and 18 ns after a
+       fall, before it has settled, and the datasheet called that the new amplitude.
+     - The datasheet and both rows say so.
+     - mode_up, mode_down
 
 .. list-table::
    :header-rows: 1

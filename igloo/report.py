@@ -22,8 +22,11 @@ PINS = [
      "{span:en_fall} while it falls. rf_out is within 1 dB of its final amplitude {span:turn_on} after en rises "
      "(high power, 3 dBm)", "low"),
     ("mode", "input", "CMOS, high selects high power. The auxiliary bias turns on at {span:mode_rise} of vdd and "
-     "off at {span:mode_fall}. rf_out is within 0.1 dB of its new amplitude {span:mode_up} after mode rises and "
-     "{span:mode_down} after it falls (6 dBm, 1.65 V)", "no effect"),
+     "off at {span:mode_fall}. At 6 dBm and 1.65 V, rf_out stays within 0.1 dB of its amplitude at 68 ns from "
+     "{span:mode_up} after mode rises, and of its amplitude at 18 ns from {span:mode_down} after it falls. The "
+     "output has not settled at either instant, because the auxiliary bias is still charging after a rise and the "
+     "output is still recovering from a dip below its low-power amplitude after a fall, so it reaches 0.1 dB of its "
+     "final amplitude later than these times", "no effect"),
     ("iref", "input", "20 uA from an external reference, sunk by a diode-connected nfet at {span:iref_on}. The rows "
      "are held at 20 uA only", "{figure:disabled/tt_temp_27_vdd_1.65/iref_off_v} V, still sinking "
      "{figure:disabled/tt_temp_27_vdd_1.65/iref_off_ua} uA (tt, 1.65 V, 27 C)"),
